@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, with concrete cases worked through at the worst corner. The table keeps each fault that was shown, how the design answers it, and the bench or test that covers it. Bench names are those of ``signoff/tsense.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - At the 100 kHz clock of transistor runs, an 8 us recharge rounds to one cycle or none, shorter than the two-stage synchroniser, so the ground phase starts while the synchronised comparator output still shows the bias-phase edge. Settle has the same hazard against comparator start-up.
+     - high
+     - Settle lasts ceil(64 us x CLOCK_HZ) + 3 cycles and Recharge at least max(ceil(8 us x CLOCK_HZ), 4) cycles, and each ends only once the synchronised comparator output is low. A high synchronised output at the release of pre_n sets ``fault``.
+     - ``make -C rtl ctrl-test`` (cases at 32 MHz and 100 kHz, with an edge late in Recharge); the ``sensor`` bench counts ``fault`` in ``faults``. The ``ctrl_bench`` row comes with the controller's sign-off bench and stands in signoff/pending until then.
+   * - 2
+     - With 0.26% trim steps the most negative shift reaches only -11.3 to -12.0 C, and at 0.33% the largest step exceeds 1 C, because the reading scales as 1/VBIAS.
+     - high
+     - 32 fine units of 0.29% of the nominal VBIAS, code 15 nominal, codes 16 to 31 raise VBIAS.
+     - ``trim`` bench (rows trim_low, trim_high, trim_step).
+   * - 3
+     - ngspice's default gmin of 1e-12 S across the sense-node junctions is comparable to M1's current near 27 C.
+     - high
+     - gmin = 1e-18 S in the [spice] options of every bench. The operating point also needs abstol = 1e-18 A (see the design notes).
+     - ``leak`` bench (rows sense_leak_25 and sense_leak_125).
+   * - 4
+     - At 125 C the drain junction of M1 leaks a few percent of M1's channel current at Vgs = 0 and compresses L, which the trim at 27 C does not remove.
+     - high
+     - M1 shares one drain between two fingers, and the precharge PMOS is sized so that its p+ drain junction leaks the same current into sense as M1's n+ junction leaks out. Matching the two in geometry, as first planned, does not cancel them in this kit (see the design notes).
+     - ``leak`` bench at 25 and 125 C on every corner (rows sense_leak_25, sense_leak_125).
+   * - 5
+     - At 125 C on ff the synchroniser latency, count truncation, VBIAS drift and trim residual add to 3.5 to 4.2 C against 3 C, with no line for noise.
+     - medium
+     - The fixed latency is subtracted from both counts, t_bias at 125 C on ff stays near 0.3 ms, and the budget gained lines for drift, noise and gate leakage.
+     - ``delay`` bench (row delay_margin); the model's trim1_error row comes with the model and stands in signoff/pending.
+   * - 6
+     - The whole sensor at -40 C runs 1e6 to 2e6 controller cycles, which with an analog clock and a divider of thousands of units would run for hours.
+     - high
+     - The clock is an XSPICE d_osc in the event domain, the divider has 79 resistors, and a 0.1 s slice at -40 C was timed before the sensor bench was set.
+     - Timed slice in the design notes; CI prints its own run time.
+   * - 7
+     - A divider of thousands of identical units is large, and the heads of short units, which carry no temperature coefficient in the kit, drift VBIAS by about 0.1%.
+     - medium
+     - Two-level string: long coarse units and 32 identical wide fine units, with the bottom section lengthened so that the head effects of the two sections cancel.
+     - ``trim`` bench prints ``drift_ppm`` of VBIAS/vref from 25 to 125 C.
+   * - 8
+     - At 125 C on ff the off pull-down on the M1 gate leaks 0.3 to 3 nA into the tap and moves VBIAS by up to 280 uV.
+     - medium
+     - A long pull-down (L = 4 um) and a small transmission gate, loaded by a 0.2 pF hold capacitor.
+     - ``gatemux`` bench at 125 C on every corner (row gate_error, at most 25 uV).
+   * - 9
+     - At ff_hot with the 100 kHz clock, t_bias lasts only a few cycles, and a tolerance of several cycles would let a late or half-rate counter pass.
+     - medium
+     - faults compares each count with ceil(t_edge x CLOCK_HZ) plus the fixed latency within one cycle, or one mantissa step once the exponent has grown. t_bias at 125 C on ff is near 30 cycles at 100 kHz.
+     - ``sensor`` bench (row function_corners); tests/test_measure.py holds a late and a half-rate counter.
+   * - 10
+     - The trim bench converted each tap with T_K x (VBIAS_mid/VBIAS - 1), which holds only for a readout curve without an offset term. With a fitted offset the true shift at code 31 is smaller, and trim_low could pass on the bench while the product misses -12 C.
+     - high
+     - Each code's shift is f(L27 x VBIAS_code/VBIAS_mid) - f(L27) with the shipped readout curve f and its L at 27 C, and the step was widened from 0.28% to 0.29%.
+     - ``trim`` bench through ``benches/trim_post.py``; tests/test_trim_post.py checks that an offset term shrinks the shift.

@@ -1,0 +1,45 @@
+* Leakage-ratio temperature sensor core
+.subckt tsense_core vdd vss vref en pre_n sel_bias trim0 trim1 trim2 trim3 trim4 cmp_out
+
+* Input buffers
+* two minimum inverters each: the core sees sharp, local edges whatever the route from the controller
+XBUF_EN en en_b vdd vss tsense_core_buffer
+XBUF_PRE pre_n pre_b vdd vss tsense_core_buffer
+XBUF_SEL sel_bias sel_b vdd vss tsense_core_buffer
+XBUF_T0 trim0 trim0_b vdd vss tsense_core_buffer
+XBUF_T1 trim1 trim1_b vdd vss tsense_core_buffer
+XBUF_T2 trim2 trim2_b vdd vss tsense_core_buffer
+XBUF_T3 trim3 trim3_b vdd vss tsense_core_buffer
+XBUF_T4 trim4 trim4_b vdd vss tsense_core_buffer
+
+* Blocks
+XLEAK sense gate vss tsense_leak
+XPRE sense pre_b vdd tsense_precharge
+XMUX gate vbias sel_b vdd vss tsense_gate_mux
+XDIV vref en_b trim0_b trim1_b trim2_b trim3_b trim4_b vbias vthr vdd vss tsense_divider
+XCMP sense vthr en_b cmp_out vdd vss tsense_comparator
+
+* Estimated wire loads
+* sense runs from the capacitor past the switch to the comparator, about 40 um of metal 2
+CW_SENSE sense vss 8f
+CW_GATE gate vss 4f
+CW_VBIAS vbias vss 6f
+CW_VTHR vthr vss 8f
+CW_EN en_b vss 6f
+CW_PRE pre_b vss 4f
+CW_SEL sel_b vss 4f
+CW_TRIM0 trim0_b vss 3f
+CW_TRIM1 trim1_b vss 3f
+CW_TRIM2 trim2_b vss 3f
+CW_TRIM3 trim3_b vss 3f
+CW_TRIM4 trim4_b vss 3f
+CW_OUT cmp_out vss 10f
+
+.ends
+
+.subckt tsense_core_buffer in out vdd vss
+XN1_P mid in vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1_N mid in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2_P out mid vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2_N out mid vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends

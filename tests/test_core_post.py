@@ -1,0 +1,65 @@
+# Core bench post-script tests
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("core_post", ROOT / "benches" / "core_post.py")
+core_post = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(core_post)
+
+
+def run(tmp_path, monkeypatch, mode, log, temp="27", vdd="1.8"):
+    (tmp_path / "run.log").write_text(log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    return core_post.main(["core_post.py", mode])
+
+
+def test_spread_prints_the_log_ratio(tmp_path, monkeypatch, capsys):
+    assert run(tmp_path, monkeypatch, "spread", "t_bias_s = 0.03\nt_gnd_s = 0.6\n") == 0
+    printed = capsys.readouterr().out
+    assert f"log_ratio = {math.log(20):.6g}" in printed
+    assert "reading_error_c = " in printed
+
+
+def test_supply_shift_sign(tmp_path, monkeypatch, capsys):
+    # A larger log-ratio at the high supply reads colder, so the shift is negative
+    log = "t_bias_low_s = 0.03\nt_gnd_low_s = 0.6\nt_bias_high_s = 0.03\nt_gnd_high_s = 0.63\n"
+    assert run(tmp_path, monkeypatch, "supply", log) == 0
+    shift = float(capsys.readouterr().out.split("shift_c = ")[1].split()[0])
+    assert shift < 0
+    swapped = "t_bias_low_s = 0.03\nt_gnd_low_s = 0.63\nt_bias_high_s = 0.03\nt_gnd_high_s = 0.6\n"
+    assert run(tmp_path, monkeypatch, "supply", swapped) == 0
+    assert float(capsys.readouterr().out.split("shift_c = ")[1].split()[0]) == pytest.approx(-shift)
+
+
+def test_monotonic_needs_every_temperature(tmp_path, monkeypatch, capsys):
+    lines = []
+    for index, celsius in enumerate(range(25, 130, 5)):
+        lines.append(f"t_bias_s_{celsius} = 0.01")
+        lines.append(f"t_gnd_s_{celsius} = {0.01 * math.exp(3.0 - 0.04 * index)}")
+    assert run(tmp_path, monkeypatch, "monotonic", "\n".join(lines)) == 0
+    assert "min_drop = 0.04" in capsys.readouterr().out
+    assert run(tmp_path, monkeypatch, "monotonic", "\n".join(lines[:-2])) == 1
+
+
+def test_missing_or_garbled_input_fails(tmp_path, monkeypatch):
+    assert run(tmp_path, monkeypatch, "spread", "t_bias_s = 0.03\n") == 1
+    assert run(tmp_path, monkeypatch, "spread", "t_bias_s = 0.03\nt_gnd_s = oops\n") == 1
+    assert run(tmp_path, monkeypatch, "unknown", "t_bias_s = 0.03\nt_gnd_s = 0.6\n") == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    assert core_post.main(["core_post.py", "spread"]) == 1
+
+
+def test_cold_counts_early_edges(tmp_path, monkeypatch, capsys):
+    rows = [f"{t} {out} {t} {sense} {t} 0.4" for t, out, sense in
+            ((0, 0, 1.8), (5, 1.8, 1.0), (6, 0, 1.0), (10.0001, 1.8, 0.3))]
+    (tmp_path / "cold_waves.txt").write_text("\n".join(rows) + "\n")
+    assert run(tmp_path, monkeypatch, "cold", "sense_end_v = 0.3\n", temp="-40") == 0
+    assert "early_edges = 1" in capsys.readouterr().out
+    (tmp_path / "cold_waves.txt").write_text("0 0 0 1.8 0 0.4\n1 0 1 1.8 1 0.4\n")
+    assert run(tmp_path, monkeypatch, "cold", "sense_end_v = 1.8\n", temp="-40") == 1
