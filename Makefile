@@ -12,10 +12,9 @@ all: rtl
 rtl:
 	$(MAKE) -C rtl cosim
 
-# Run the project's own tests
+# Run the project's own tests; the controller's testbench runs inside the sign-off as ctrl_bench
 test: rtl
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -C rtl ctrl-test
 
 # Print the open items, then run the whole sign-off
 pending:

@@ -12,6 +12,10 @@ from tsense import measure, readout  # noqa: E402
 CLOCK_HZ = 100_000
 SYNC_LATENCY = 2
 
+# An edge counts as early only with sense this far above vthr. The comparator trips within a
+# few mV of vthr (offset and 5 mV of hysteresis), and an edge inside that window is its normal trip.
+TRIP_WINDOW_V = 0.02
+
 
 def spread(figures, folder, temp_c, vdd):
     t_bias = measure.need(figures, "t_bias_s")
@@ -50,7 +54,7 @@ def cold(figures, folder, temp_c, vdd):
     (output, sense, threshold), times = measure.read_columns((folder / "cold_waves.txt").read_text(), 3)
     if times[-1] < 10.0:
         raise measure.MeasureError(f"the discharge ran {times[-1]} s, not 10 s")
-    return {"early_edges": measure.early_edges(times, output, sense, threshold, vdd)}
+    return {"early_edges": measure.early_edges(times, output, sense, threshold, vdd, TRIP_WINDOW_V)}
 
 
 def sensor(figures, folder, temp_c, vdd):

@@ -20,7 +20,7 @@ stop when v(cmp_out) > 0.8
 tran 2u 12 0 1u
 meas tran t_release when v(pre_n) = 0.8 rise = 1
 meas tran t_edge when v(cmp_out) = 0.8 rise = 1
-meas tran vthr_at_edge find v(xcore.vthr) at = $&t_edge
+meas tran vthr_at_edge find v(xcore.vthr) when v(cmp_out) = 0.8 rise = 1
 let t_bias = t_edge - t_release
 set vthr_level = "$&vthr_at_edge"
 set bias_time = "$&t_bias"

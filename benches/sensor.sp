@@ -114,7 +114,10 @@ save en pre_n cmp_out done fault under_range latched i(VDD) i(VREF)
 save be4 be3 be2 be1 be0 bm11 bm10 bm9 bm8 bm7 bm6 bm5 bm4 bm3 bm2 bm1 bm0
 save ge4 ge3 ge2 ge1 ge0 gm11 gm10 gm9 gm8 gm7 gm6 gm5 gm4 gm3 gm2 gm1 gm0
 
-* Cap the step at one clock period; a longer step across a control edge fails to converge
+* Cap the step at one clock period; a longer step across a control edge fails to converge.
+* reltol 1e-3 halves the run time, which the 17 s of simulated time at -40 C on ss needs.
+* The discharge times that set the rows of L are taken from the core benches at reltol 1e-4.
+option reltol=1e-3
 * Convert until the counts are latched, past two 10 s phases at most
 stop when v(latched) > 0.8
 tran 10u 21 0 10u

@@ -11,7 +11,7 @@ A DC sweep of M1 (nfet_01v8_lvt, W = 1 um, L = 1 um, tt, 25 C) gave a drain curr
 Junction leakage does not cancel by geometry
 --------------------------------------------
 
-The plan matched the precharge PMOS drain to M1's drain in area and perimeter, so that the p+ junction leaking into sense cancels the n+ junction leaking out. In this kit the two junctions follow different laws. At 125 C the n+ junction of nfet_01v8_lvt leaks about 16.5 pA/um2 of area and 0.3 pA/um of perimeter, while the p+ junction of the PMOS leaks about 0.12 pA/um2 and 7.2 pA/um. A PMOS matched in geometry injects a tenth of the current that M1's drain removes. The net current on sense then reaches 15 to 50% of M1's channel current at Vgs = 0 at 125 C (W = 1 um, L = 1 um), which compresses L by several percent and reads many degrees high. The junction models carry no process corner, while the channel current moves threefold from ss to ff, so the error cannot be fitted away.
+The first design matched the precharge PMOS drain to M1's drain in area and perimeter, so that the p+ junction leaking into sense cancels the n+ junction leaking out. In this kit the two junctions follow different laws. At 125 C the n+ junction of nfet_01v8_lvt leaks about 16.5 pA/um2 of area and 0.3 pA/um of perimeter, while the p+ junction of the PMOS leaks about 0.12 pA/um2 and 7.2 pA/um. A PMOS matched in geometry injects a tenth of the current that M1's drain removes. The net current on sense then reaches 15 to 50% of M1's channel current at Vgs = 0 at 125 C (W = 1 um, L = 1 um), which compresses L by several percent and reads many degrees high. The junction models carry no process corner, while the channel current moves threefold from ss to ff, so the error cannot be fitted away.
 
 The fix matches the two in current: M1 keeps one shared drain for its two fingers (0.725 um2), and the precharge PMOS is an hvt device of W = 1.7 um, L = 1 um, whose drain perimeter leaks the same current at 110 to 125 C. The ``leak`` bench weights the net current by the time that the discharge spends at each voltage, and gives -0.01 to +0.03% at 25 C and -0.02 to +0.02% at 125 C on tt, ss_cold and ff_hot, with at most 0.26% at 105 C on ss. The ratio of the two junction leakages changes by about 10% from 85 to 125 C, which sets that residue.
 
@@ -45,4 +45,60 @@ In ngspice's control language, ``>`` redirects output to a file. Comparisons in 
 Timed slice at -40 C
 --------------------
 
-Before the sensor bench was set, a 0.1 s slice of the whole sensor (core, controller in d_cosim from the 100 kHz XSPICE clock, 10 us step) was run at -40 C on ss at 1.62 V with ``signoff sim`` on a copy of the sensor bench cut to 0.1 s. It took 35.5 s of analysis time, about 355 CPU seconds per simulated second, so the 10 s run at ss_cold lasts about 60 minutes, and the bench's ``minutes`` is 90. The same slice with a 100 us step took 20.5 s, but the step fails at control edges (see above).
+Before the sensor bench was set, a 0.1 s slice of the whole sensor (core, controller in d_cosim from the 100 kHz XSPICE clock, 10 us step) was run at -40 C on ss at 1.62 V with ``signoff sim`` on a copy of the sensor bench cut to 0.1 s. It took 35.5 s of analysis time, about 355 CPU seconds per simulated second. At -40 C on ss the bias phase itself ends after 6.9 s (``cold`` bench), so the run covers about 17 s before the ground phase passes 10 s, which at that rate is about 100 minutes. With reltol = 1e-3 in the sensor deck alone the same slice took 19.4 s, so the run lasts about 55 minutes, and the bench's ``minutes`` is 100. The same slice with a 100 us step took 20.5 s, but that step fails at control edges (see above).
+
+Runs at the crossings of the ranges
+-----------------------------------
+
+The short block benches were run once outside CI with ``signoff sim``, at ff at 125 C and 1.62 V (on the ff_hot corner with ``--at vdd=1.62``), and on a scratch configuration whose corners pair the passives against the transistors (ss at -40 C and 1.62 V with low res and cap, ff at 125 C and 1.62 V with high res and cap). The slow and cold crossing is the ss_cold corner itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figure
+   * - delay
+     - ff, 125 C, 1.62 V
+     - t_bias 0.278 ms, delay 152 ns, bias_to_delay_ratio 1832
+   * - delay
+     - ff, 125 C, 1.62 V, high res and cap
+     - bias_to_delay_ratio 1888
+   * - startup
+     - ss, -40 C, 1.62 V, low res and cap
+     - settle_us 8.8
+   * - startup
+     - ff, 125 C, 1.62 V, high res and cap
+     - settle_us 7.2
+   * - trim
+     - ff, 125 C, 1.62 V, high res and cap
+     - low_c -12.87, high_c 13.07, max_step_c 0.90
+   * - leak
+     - ff, 125 C, 1.62 V
+     - net_pct 0.006
+   * - gatemux
+     - ff, 125 C, 1.62 V
+     - gate_error_uv -1.19
+
+The first delay run at the high-res crossing failed, because the deck read the threshold at the time of the comparator edge, which rounding put just past the last time point that ``stop when`` kept. The deck now reads the threshold at the edge itself (``find ... when``). At -40 C on ss with low res and cap the leak bench gives a net current of -1.3% of M1's, which is outside the 25 to 125 C range of its rows. The sensor only flags under-range there.
+
+Comparator
+----------
+
+* An lvt PMOS as the leaker that restarts a collapsed bias loop leaked about 1 uA at 125 C on ff, held the kick node at 0.79 V and drew 13.7 uA. A standard 0.42/0.15 um PMOS leaks 15 nA there and still leaks a hundred times more than the device that clears the kick.
+* A first stage with built-in hysteresis (cross-coupled to diode load ratio 1.2) passed its trip point slowly and gave 1.2 us of delay at 125 C on ff. The first stage is now linear (ratio 0.8), and about 5 mV of hysteresis is fed back from the output through a switched 25 nA source.
+* An input pair of 4/1 um with 0.25 um2 loads gave an offset sigma of 16.5 mV in a 30-seed mismatch run. The pair is now 8/2 um and the loads 2 um2, for 4.3 mV. The offset cancels in the ratio, but the trip point must stay inside the input range.
+* The hysteresis switch at minimum length leaked 15 nA at 125 C on ff and moved the falling trip by 3 mV; it now has L = 1 um. A single 0.42/8 um hysteresis source gave 51 nA through its narrow-width effect, and at L = 20 um ngspice stops with a fatal parameter error at -40 C on ss. A stack of six unit PMOS replaces it.
+* At -40 C on ss the operating point of the disabled comparator does not converge (nodes joined only by off devices carry currents far below gmin), and ngspice falls back to a transient operating point. The state it reaches is the correct one (out low, no latch in the loop), and the sensor bench releases the controller from reset only at 200 us, once the circuit has settled from that start.
+
+Divider
+-------
+
+* Two bottom units of twice the coarse length over-compensated the heads of the fine units, which carry no temperature coefficient in the kit, and VBIAS/vref drifted by +276 ppm from 25 to 125 C. Three bottom units of 67.3 um bring the drift to +23 to +89 ppm.
+* A tap tree of NMOS switches alone pulled VBIAS down by 66 to 85 uV at 125 C through its junctions to vss (-750 to -910 ppm). With the PMOS halves of the transmission gates, whose junctions leak the other way, the two cancel to about +15 uV at every corner.
+* With a 0.28% step and the fitted readout curve, the most negative trim shift reached only -12.35 C. The step is 0.29%, which gives -13.19 C, +13.43 C and a largest step of 0.93 C at tt.
+
+Early edges at -40 C
+--------------------
+
+The first CI run of the ``cold`` bench counted one early edge at ff at -40 C. The edge came at 1.105 s with sense 0.21 mV above vthr, which is the comparator's own trip point (its falling trip lies +0.18 mV from inm on ff). The bench had counted every edge with sense above vthr at all. An edge now counts as early only with sense more than 20 mV above vthr, a window that holds the comparator's offset (sigma 4.3 mV) and its 5 mV of hysteresis and is far below any spurious trip from the precharged node. The same run gives 0 early edges with the window, and the tests of tsense/measure.py hold a case on each side of it.

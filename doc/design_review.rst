@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, with concrete cases worked through at the worst corner. The table keeps each fault that was shown, how the design answers it, and the bench or test that covers it. Bench names are those of ``signoff/tsense.toml``.
+The architecture was read against the specification before any circuit was drawn, with concrete cases worked through at the worst corner. The table keeps each fault that was shown, how the design answers it, and the bench or test that covers it. Bench names are those of ``signoff/tsense.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was read against the specification before any circuit was drawn, with c
      - At the 100 kHz clock of transistor runs, an 8 us recharge rounds to one cycle or none, shorter than the two-stage synchroniser, so the ground phase starts while the synchronised comparator output still shows the bias-phase edge. Settle has the same hazard against comparator start-up.
      - high
      - Settle lasts ceil(64 us x CLOCK_HZ) + 3 cycles and Recharge at least max(ceil(8 us x CLOCK_HZ), 4) cycles, and each ends only once the synchronised comparator output is low. A high synchronised output at the release of pre_n sets ``fault``.
-     - ``make -C rtl ctrl-test`` (cases at 32 MHz and 100 kHz, with an edge late in Recharge); the ``sensor`` bench counts ``fault`` in ``faults``. The ``ctrl_bench`` row comes with the controller's sign-off bench and stands in signoff/pending until then.
+     - ``ctrl_bench`` (tests/ctrl, cases at 32 MHz and 100 kHz, with an edge late in Recharge); the ``sensor`` bench counts ``fault`` in ``faults``.
    * - 2
      - With 0.26% trim steps the most negative shift reaches only -11.3 to -12.0 C, and at 0.33% the largest step exceeds 1 C, because the reading scales as 1/VBIAS.
      - high

@@ -47,6 +47,10 @@ def test_early_edges_counts_only_above_threshold():
     threshold = [0.4] * 7
     assert measure.early_edges(times, output, sense, threshold, 1.8) == 2
     assert measure.early_edges(times, [0] * 7, sense, threshold, 1.8) == 0
+    # An edge 5 mV above the threshold is the comparator's own trip inside a 20 mV window
+    near = [1.8, 0.405, 0.405, 0.405, 0.3, 0.3, 0.3]
+    assert measure.early_edges(times, output, near, threshold, 1.8, 0.02) == 0
+    assert measure.early_edges(times, output, near, threshold, 1.8, 0.0) == 2
     with pytest.raises(measure.MeasureError):
         measure.early_edges(times[:3], output, sense, threshold, 1.8)
     with pytest.raises(measure.MeasureError):

@@ -58,8 +58,8 @@ def min_drop(points):
     return min(ordered[index][1] - ordered[index + 1][1] for index in range(len(ordered) - 1))
 
 
-def early_edges(times, output, sense, threshold, vdd):
-    # Count rising output edges through vdd/2 while sense is still above the threshold
+def early_edges(times, output, sense, threshold, vdd, window=0.0):
+    # Count rising output edges through vdd/2 while sense is still above the threshold by more than window
     if not (len(times) == len(output) == len(sense) == len(threshold)) or len(times) < 2:
         raise MeasureError("waveforms of unequal or too short length")
     if any(later < earlier for earlier, later in zip(times, times[1:])):
@@ -67,7 +67,7 @@ def early_edges(times, output, sense, threshold, vdd):
     count = 0
     for index in range(1, len(times)):
         rising = output[index - 1] < vdd / 2 <= output[index]
-        if rising and sense[index] > threshold[index]:
+        if rising and sense[index] > threshold[index] + window:
             count += 1
     return count
 
