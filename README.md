@@ -37,24 +37,28 @@ and the capacitance, the threshold, the threshold voltage of the device and the 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) with the estimated wire loads of the core. "CI run 1" is the first `signoff run` of the whole configuration on a clean clone, stopped before its sensor run at ss_cold finished; "sim" is `signoff sim signoff/tsense.toml BENCH --corner CORNER` on the same sources. The model rows, the controller's flow rows and the layout are open (signoff/pending).
+Every figure below is from the schematic (no layout is drawn yet), with the estimated wire loads of the core, and comes from the `signoff run` of the whole configuration on a clean clone of commit c6dda6e (CI run 2; the reports lie in build/signoff/tsense/). The model rows, the controller's flow rows and the layout are open (signoff/pending).
 
-| Row | Limit | Figure | Corners | Run |
-|---|---|---|---|---|
-| function_typical (reading before trim, controller in d_cosim) | within ±10 C | +0.04 C (t_bias 28.97 ms, t_gnd 574.2 ms, L 2.9861) | tt | sim sensor, at reltol 1e-4, read with the shipped curve |
-| function_corners (faults) | 0 | 0 at tt and ff_hot; ss_cold not yet finished | tt, ff_hot | sim sensor |
-| supply_current | at most 4 uA | 1.82 uA | tt | sim sensor |
-| conversion_time at 85 C | at most 100 ms | 29.3 ms at tt, 15.9 ms at ff_hot; ss_cold not yet finished | tt, ff_hot | sim sensor |
-| spread_untrimmed, 10 mismatch samples a corner | within ±10 C | -1.22 to +1.32 C | tt, ss_cold, ff_hot | CI run 1 |
-| monotonic (smallest fall of L per 5 C) | at least 0 | 0.0293 | tt, ss_cold, ff_hot | CI run 1 |
-| supply_shift, 1.62 to 1.98 V | within ±1 C | -0.35 to -0.07 C | tt, ss_cold, ff_hot | CI run 1 |
-| cold_discharge (early edges) | 0 | 0 | tt, ss_cold, ff_hot | CI run 1, recounted with the 20 mV trip window |
-| delay_margin at 125 C | at least 100 | 2236 (ff_hot), 3374 (tt), 4388 (ss_cold) | tt, ss_cold, ff_hot | sim delay (ff_hot), CI run 1 |
-| bias_startup | at most 50 us | 6.6 to 8.4 us | tt, ss_cold, ff_hot | CI run 1 |
-| trim_low, trim_high, trim_step | at most -12 C, at least 12 C, at most 1 C | -13.08 to -13.34 C, 13.30 to 13.58 C, 0.92 to 0.94 C | tt, ss_cold, ff_hot | CI run 1 |
-| sense_leak_25, sense_leak_125 (own rows) | within ±0.1%, ±0.3% | -0.07 to +0.03%, -0.02 to +0.02% | tt, ss_cold, ff_hot | CI run 1 |
-| gate_error (own row) | within ±25 uV | -1.19 to -0.81 uV | tt, ss_cold, ff_hot | CI run 1 |
-| ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | 20 of 20 cases pass | none | `python3 tests/ctrl/run_ctrl_tests.py` |
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| function_typical (reading before trim, controller in d_cosim) | within ±10 C | +0.04 C (t_bias 28.97 ms, t_gnd 574.2 ms, L 2.9861) | tt |
+| function_corners (faults) | 0 | 0 at every corner; at ss_cold (-40 C) the bias phase ends at 6.86 s and the ground phase sets under-range at 10 s | tt, ss_cold, ff_hot |
+| supply_current | at most 4 uA | 1.82 uA | tt |
+| conversion_time at 85 C | at most 100 ms | 53.1 ms | ss_cold |
+| spread_untrimmed, 10 mismatch samples a corner | within ±10 C | -1.22 to +1.32 C | tt, ss_cold, ff_hot |
+| monotonic (smallest fall of L per 5 C) | at least 0 | 0.0293 | tt, ss_cold, ff_hot |
+| supply_shift, 1.62 to 1.98 V | within ±1 C | -0.35 to -0.07 C | tt, ss_cold, ff_hot |
+| cold_discharge (early edges in 10 s at -40 C) | 0 | 0 | tt, ss_cold, ff_hot |
+| delay_margin at 125 C | at least 100 | 2236 to 3614 | tt, ss_cold, ff_hot |
+| bias_startup | at most 50 us | 6.6 to 8.4 us | tt, ss_cold, ff_hot |
+| trim_low, trim_high, trim_step | at most -12 C, at least 12 C, at most 1 C | -13.08 to -13.34 C, 13.30 to 13.58 C, 0.92 to 0.94 C | tt, ss_cold, ff_hot |
+| sense_leak_25, sense_leak_125 (own rows) | within ±0.1%, within ±0.3% | -0.07 to +0.03%, -0.02 to +0.02% | tt, ss_cold, ff_hot |
+| gate_error (own row) | within ±25 uV | -1.19 to -0.81 uV | tt, ss_cold, ff_hot |
+| ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | 20 of 20 cases and 4 of 4 reset cases pass | no corner |
+
+At ff_hot the whole sensor reads +4.9 C before trim with t_bias of 0.343 ms (37 cycles of the 100 kHz bench clock), and at 85 C on ss_cold t_bias is 4.02 ms and t_gnd 48.9 ms.
+
+That CI run took 42.5 minutes on 8 cores, most of it the 17 s sensor run at -40 C on ss. It ended in SIGNOFF OPEN, with the planted fault caught.
 
 ## Use
 
