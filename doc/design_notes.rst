@@ -13,7 +13,7 @@ Junction leakage does not cancel by geometry
 
 The first design matched the precharge PMOS drain to M1's drain in area and perimeter, so that the p+ junction leaking into sense cancels the n+ junction leaking out. In this kit the two junctions follow different laws. At 125 C the n+ junction of nfet_01v8_lvt leaks about 16.5 pA/um2 of area and 0.3 pA/um of perimeter, while the p+ junction of the PMOS leaks about 0.12 pA/um2 and 7.2 pA/um. A PMOS matched in geometry injects a tenth of the current that M1's drain removes. The net current on sense then reaches 15 to 50% of M1's channel current at Vgs = 0 at 125 C (W = 1 um, L = 1 um), which compresses L by several percent and reads many degrees high. The junction models carry no process corner, while the channel current moves threefold from ss to ff, so the error cannot be fitted away.
 
-The fix matches the two in current: M1 keeps one shared drain for its two fingers (0.725 um2), and the precharge PMOS is an hvt device of W = 1.7 um, L = 1 um, whose drain perimeter leaks the same current at 110 to 125 C. The ``leak`` bench weights the net current by the time that the discharge spends at each voltage, and gives -0.01 to +0.03% at 25 C and -0.02 to +0.02% at 125 C on tt, ss_cold and ff_hot, with at most 0.26% at 105 C on ss. The ratio of the two junction leakages changes by about 10% from 85 to 125 C, which sets that residue.
+The fix matches the two in current: M1 keeps one shared drain for its two fingers (0.725 um2), and the precharge PMOS is an hvt device of W = 1.7 um, L = 1 um, whose drain perimeter leaks the same current at 110 to 125 C. The ``leak`` bench weights the net current by the time that the discharge spends at each voltage, and gives -0.07 to +0.03% at 25 C and -0.02 to +0.02% at 125 C on tt, ss_cold and ff_hot in the second CI run, with at most 0.26% at 105 C on ss (``signoff sim`` with ``--at temp=105``). The ratio of the two junction leakages changes by about 10% from 85 to 125 C, which sets that residue.
 
 Gate-induced drain leakage of the precharge switch
 --------------------------------------------------
@@ -24,6 +24,11 @@ Transient step of the core benches
 ----------------------------------
 
 The first core bench took 15,320 time points and 22 s for a 28 ms bias phase, because ngspice limits the step to tstep when no maximum step is given (tran 2u). A coarse run with a 1 ms step moved the comparator edge by 1.9 us (7e-5 of the phase). Each phase now runs twice: once with a 1 ms step to find the edge, and once with a step of 1/2000 of that phase, which moves the edge by less than 1e-5 of the phase.
+
+Temperature steps in the monotonic bench
+----------------------------------------
+
+The first run of the ``monotonic`` bench printed the same L at all 21 temperatures, and its row passed with a smallest fall of 0, because ``reset`` restores the deck's ``.temp`` and so undid ``set temp`` in the loop. The conversion now sets ``option temp`` after each ``reset`` whenever the deck names ``run_temp``, and the smallest fall is 0.029 to 0.030 over the three corners (CI run 2).
 
 Readout curve
 -------------
