@@ -4,13 +4,24 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tsense.toml
 PYTHON ?= python3
 
-.PHONY: all rtl test check signoff pending convert fit clean
+.PHONY: all rtl layout test check signoff pending convert mismatch fit clean
 
-all: rtl
+DRAWN := tsense_leak tsense_precharge tsense_gate_mux tsense_comparator
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: rtl layout
 
 # Build the controller image for d_cosim
 rtl:
 	$(MAKE) -C rtl cosim
+
+# Draw each cell from its Magic script into build/layout/CELL.gds
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -f $@ || { tail -20 build/layout/$*/magic.log; exit 1; }
 
 # Run the project's own tests; the controller's testbench runs inside the sign-off as ctrl_bench
 test: rtl
@@ -21,14 +32,28 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# Run the whole sign-off of each drawn cell, then of the sensor
+CELL_CONFIGS := $(DRAWN:%=signoff/%.toml)
+
+signoff: rtl layout
+	@status=0; for config in $(CELL_CONFIGS) $(CONFIG); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 check: test pending signoff
 
 # Convert once at the typical corner with the controller in the loop
 convert: rtl
 	$(SIGNOFF) sim $(CONFIG) sensor --corner tt
+
+# Record the untrimmed reading over 100 fixed-seed mismatch samples at tt, on the extracted cells
+MISMATCH_SAMPLES := 100
+
+mismatch: rtl layout
+	mkdir -p build/mismatch
+	$(SIGNOFF) sim $(CONFIG) spread --corner tt --samples $(MISMATCH_SAMPLES) | tee build/mismatch/spread.log
+	$(PYTHON) scripts/mismatch_summary.py build/signoff/tsense.sim.spread/spec/values.csv $(MISMATCH_SAMPLES) | tee build/mismatch/summary.txt
 
 # Refit the readout curve from typical-corner runs of the core
 fit:

@@ -16,6 +16,9 @@ SYNC_LATENCY = 2
 # few mV of vthr (offset and 5 mV of hysteresis), and an edge inside that window is its normal trip.
 TRIP_WINDOW_V = 0.02
 
+# Release of pre_n in core_rig.inc
+RIG_RELEASE_S = 80e-6
+
 
 def spread(figures, folder, temp_c, vdd):
     t_bias = measure.need(figures, "t_bias_s")
@@ -54,7 +57,10 @@ def cold(figures, folder, temp_c, vdd):
     (output, sense, threshold), times = measure.read_columns((folder / "cold_waves.txt").read_text(), 3)
     if times[-1] < 10.0:
         raise measure.MeasureError(f"the discharge ran {times[-1]} s, not 10 s")
-    return {"early_edges": measure.early_edges(times, output, sense, threshold, vdd, TRIP_WINDOW_V)}
+    return {
+        "early_edges": measure.early_edges(times, output, sense, threshold, vdd, TRIP_WINDOW_V),
+        "bias_end_s": measure.first_rise(times, output, vdd, RIG_RELEASE_S) - RIG_RELEASE_S,
+    }
 
 
 def sensor(figures, folder, temp_c, vdd):

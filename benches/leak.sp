@@ -21,22 +21,43 @@ VMETER_ON force meter_on 0
 RSENSE_ON meter_on sense_on 1k
 
 .control
-* Sweep sense over the discharge, from the threshold to the supply
-op
-let top = v(vdd_dut) - 0.02
-dc VSENSE 0.4 $&top 0.02
-let net = i(VMETER_OFF)
-let channel = i(VMETER_ON) - i(VMETER_OFF)
+* Sweep 25 to 125 C in 10 C steps
+* The match of the two junctions crosses zero inside the range, so the
+* worst point can lie between the ends.
+let temps = vector(11) * 10 + 25
+let net_pcts = vector(11) * 0
+let worst = 0
+let worst_temp = 0
+let index = 0
+while index < 11
+  reset
+  let run_temp = temps[index]
+  option temp = $&run_temp
 
-* Weight each level by the time that the discharge spends there (1 / I_channel)
-let weight = 1 / channel
-let net_pct = 100 * mean(net * weight * weight) / mean(weight)
-let end_pct = 100 * net[0] / channel[0]
-let net_end = 1e12 * net[0]
-let channel_end = 1e12 * channel[0]
-echo "net_end_pa = $&net_end"
-echo "channel_end_pa = $&channel_end"
-echo "net_end_pct = $&end_pct"
-echo "net_pct = $&net_pct"
+  * Sweep sense over the discharge, from the threshold to the supply
+  op
+  let top = v(vdd_dut) - 0.02
+  dc VSENSE 0.4 $&top 0.02
+  let net = i(VMETER_OFF)
+  let channel = i(VMETER_ON) - i(VMETER_OFF)
+
+  * Weight each level by the time that the discharge spends there (1 / I_channel)
+  let weight = 1 / channel
+  let net_pct = 100 * mean(net * weight * weight) / mean(weight)
+  let net_pcts[index] = net_pct
+  echo "net_pct_at_$&run_temp = $&net_pct"
+  if abs(net_pct) gt abs(worst)
+    let worst = net_pct
+    let worst_temp = run_temp
+  end
+  let index = index + 1
+end
+
+let net_pct_25 = net_pcts[0]
+let net_pct_125 = net_pcts[10]
+echo "net_pct_25 = $&net_pct_25"
+echo "net_pct_125 = $&net_pct_125"
+echo "net_pct_worst = $&worst"
+echo "worst_temp_c = $&worst_temp"
 .endc
 .end

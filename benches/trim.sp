@@ -25,14 +25,15 @@ rtrim3 trim3_src trim3 1k $ logic driver output
 vtrim4 trim4_src 0 {trim_bit4*vdd}
 rtrim4 trim4_src trim4 1k $ logic driver output
 
-* Gate multiplexer input, switched on, with hold capacitor and M1 gate
-Xmuxn vbias vdd_pin gate 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass device
-Xmuxp vbias 0 gate vdd_pin sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass device
-Xhold gate 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 $ about 0.2 pF of hold capacitance
-Xm1 vdd_pin gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage device
-
-* Comparator input on vthr
-Xcmp vdd_pin vthr vdd_pin vdd_pin sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input pair device
+* Next stages: the gate multiplexer in the bias phase with M1 on its output, and the comparator on vthr
+Xmux gate vbias sel vdd_pin 0 tsense_gate_mux
+vsel sel_src 0 {vdd}
+rsel sel_src sel 1k $ logic driver output
+Xleak sense gate 0 tsense_leak
+vsense sense_src 0 1.0
+rsense sense_src sense 1k $ sense held mid-discharge
+Xcmp sense vthr en cmp_out vdd_pin 0 tsense_comparator
+ccmp cmp_out 0 20f $ synchroniser input and route
 
 .control
 save v(vbias) v(vthr) v(vref_pin) i(vvref)

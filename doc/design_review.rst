@@ -26,12 +26,12 @@ The architecture was read against the specification before any circuit was drawn
      - ngspice's default gmin of 1e-12 S across the sense-node junctions is comparable to M1's current near 27 C.
      - high
      - gmin = 1e-18 S in the [spice] options of every bench. The operating point also needs abstol = 1e-18 A (see the design notes).
-     - ``leak`` bench (rows sense_leak_25 and sense_leak_125).
+     - ``leak`` bench (rows sense_leak_25 and sense_leak_sweep).
    * - 4
      - At 125 C the drain junction of M1 leaks a few percent of M1's channel current at Vgs = 0 and compresses L, which the trim at 27 C does not remove.
      - high
      - M1 shares one drain between two fingers, and the precharge PMOS is sized so that its p+ drain junction leaks the same current into sense as M1's n+ junction leaks out. Matching the two in geometry, as first planned, does not cancel them in this kit (see the design notes).
-     - ``leak`` bench at 25 and 125 C on every corner (rows sense_leak_25, sense_leak_125).
+     - ``leak`` bench from 25 to 125 C on every corner (rows sense_leak_25, sense_leak_sweep), on the extracted cells.
    * - 5
      - At 125 C on ff the synchroniser latency, count truncation, VBIAS drift and trim residual add to 3.5 to 4.2 C against 3 C, with no line for noise.
      - medium
@@ -62,3 +62,45 @@ The architecture was read against the specification before any circuit was drawn
      - high
      - Each code's shift is f(L27 x VBIAS_code/VBIAS_mid) - f(L27) with the shipped readout curve f and its L at 27 C, and the step was widened from 0.28% to 0.29%.
      - ``trim`` bench through ``benches/trim_post.py``; tests/test_trim_post.py checks that an offset term shrinks the shift.
+
+A second reading of the first circuit and of the revised plan found six more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 11
+     - A comparator that never fires (a dead bias, an open threshold tap) at 85 C let the bias phase pass 10 s, and the controller returned under-range without fault, the same word as a good die at -40 C. Firmware would then not derate a hot spot.
+     - high
+     - A bias phase that passes 10 s sets ``fault`` beside ``under_range``. In the operating range only the ground phase can pass 10 s, because the bias phase ends within 8 s at -40 C on every corner.
+     - ``ctrl_bench`` case ``dead_comparator`` at 32 MHz and 100 kHz; ``cold`` bench prints ``bias_end_s`` at -40 C (row cold_bias_end, at most 8 s).
+   * - 12
+     - The sense-leak rows sat at 25 and 125 C, where the junction match crosses zero, while the worst point lies near 95 to 105 C. A small change of either junction in the layout could pass both rows and still miss 0.3% inside the range.
+     - medium
+     - The ``leak`` bench sweeps 25 to 125 C in 10 C steps and is judged at its worst point, with the 25 C point held to 0.1%.
+     - ``leak`` bench (rows sense_leak_25 and sense_leak_sweep) on the extracted cells, and in the configuration of the leakage device.
+   * - 13
+     - The model's one-point trim could pick the code separately at each supply and so trim away the supply shift.
+     - medium
+     - One code, chosen at 27 C and 1.8 V, is held at 1.62 and 1.98 V.
+     - Comes with the model (signoff/pending).
+   * - 14
+     - In the ground phase at 125 C on ff the off transmission gate leaks into the M1 gate through the pull-down. The first circuit shows under 1 uV, but no row guarded it.
+     - low
+     - Own row on the ground-phase gate offset.
+     - ``gatemux`` bench (row gate_ground, at most 25 uV at 125 C), in the core configuration and in that of the gate multiplexer.
+   * - 15
+     - The trim bench loaded the divider with stand-in devices instead of its next stages.
+     - low
+     - vbias is loaded by the real gate multiplexer in the bias phase with the leakage device on its output, and vthr by the real comparator.
+     - ``trim`` bench.
+   * - 16
+     - The whole sensor at -40 C on ss covers about 17 s at about 190 CPU seconds per simulated second, so CI ran 34 to 43 minutes against an aim of 30, and the extracted cells add nodes to every time point.
+     - medium
+     - The run's time with the extracted cells is recorded in the README, and its cost is to be cut without loosening any check if it passes 60 minutes.
+     - CI prints its run time; the design notes keep the timed slice.

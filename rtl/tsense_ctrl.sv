@@ -142,8 +142,11 @@ module tsense_ctrl #(
             state_next = RECHARGE;
           end
         end else if (timed_out) begin
+          // The bias phase ends within 8 s even at -40 C, so one that runs out
+          // means a dead comparator or bias, which must not read as a cold die.
           state_next = DONE;
           under_range_next = 1'b1;
+          fault_next = 1'b1;
         end
       end
       RECHARGE: begin

@@ -57,6 +57,23 @@ def test_early_edges_counts_only_above_threshold():
         measure.early_edges([0, 2, 1, 3, 4, 5, 6], output, sense, threshold, 1.8)
 
 
+def test_first_rise_interpolates_the_first_edge_after_release():
+    times = [0, 1, 2, 3, 4, 5]
+    output = [1.8, 0, 0, 1.8, 0, 1.8]
+    # The edge at t = 0 lies before the release and is skipped; 0.9 V is crossed half way
+    assert measure.first_rise(times, output, 1.8, 0.5) == pytest.approx(2.5)
+    assert measure.first_rise(times, output, 1.8, 3.5) == pytest.approx(4.5)
+    # A falling edge is no end of the phase
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise([0, 1, 2], [1.8, 0.9, 0], 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(times, output, 1.8, 5.5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise([0, 2, 1], [0, 0, 1.8], 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(times[:3], output, 1.8)
+
+
 def test_waveform_columns_and_garbage():
     values, times = measure.read_columns("0 1.0 0 2.0\n1e-3 1.5 1e-3 2.5\n", 2)
     assert times == [0.0, 1e-3]

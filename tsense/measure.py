@@ -72,6 +72,22 @@ def early_edges(times, output, sense, threshold, vdd, window=0.0):
     return count
 
 
+def first_rise(times, output, vdd, after=0.0):
+    # Time of the first rising output edge through vdd/2 at or after a given time, interpolated
+    if not (len(times) == len(output)) or len(times) < 2:
+        raise MeasureError("waveforms of unequal or too short length")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("time is not increasing")
+    level = vdd / 2
+    for index in range(1, len(times)):
+        if times[index] < after:
+            continue
+        if output[index - 1] < level <= output[index]:
+            share = (level - output[index - 1]) / (output[index] - output[index - 1])
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise MeasureError(f"the output never rose through {level:.3g} V after {after:.6g} s")
+
+
 def read_columns(text, columns):
     # Parse a wrdata file: pairs of (time, value) columns, one pair per vector
     rows = []

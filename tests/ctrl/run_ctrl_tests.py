@@ -20,6 +20,7 @@ CASES = [
     "late_recharge_edge",
     "fault_at_release",
     "under_range",
+    "dead_comparator",
     "stuck_comparator",
     "reset_mid_phase",
     "start_while_busy",
@@ -27,7 +28,7 @@ CASES = [
 
 # The 10 s cases run at 32 MHz against a shortened limit, because 3.2e8
 # cycles take tens of minutes in Icarus. At 100 kHz they run the full 10 s.
-LIMIT_CASES = ["under_range", "stuck_comparator"]
+LIMIT_CASES = ["under_range", "dead_comparator", "stuck_comparator"]
 BUILDS = [
     ("100kHz", 100_000, None, CASES),
     ("32MHz", 32_000_000, None, [c for c in CASES if c not in LIMIT_CASES]),

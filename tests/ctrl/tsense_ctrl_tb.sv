@@ -318,19 +318,9 @@ module tsense_ctrl_tb #(
     longint limit = TIMEOUT_CYCLES;
     reset_sequence();
 
-    // Run the bias phase past the limit
-    bias_edge = -1.0;
+    // Run the ground phase past the limit
     ground_edge = -1.0;
     fall_delay = 0.5;
-    pulse_start();
-    wait_done(limit + SETTLE_CYCLES + 100);
-    check_flags(0, 1);
-    check_idle_outputs("bias under-range");
-    check_count("bias", t_bias_exponent, t_bias_mantissa, limit);
-    check_count("ground", t_gnd_exponent, t_gnd_mantissa, 0);
-    check(release_index == 1, "ground phase ran after a bias under-range");
-
-    // Run the ground phase past the limit
     bias_edge = 20.5;
     pulse_start();
     wait_done(limit + SETTLE_CYCLES + RECHARGE_CYCLES + 200);
@@ -348,15 +338,34 @@ module tsense_ctrl_tb #(
     check_count("bias", t_bias_exponent, t_bias_mantissa, limit);
     check_count("ground", t_gnd_exponent, t_gnd_mantissa, edge_count(10.5));
 
-    // Flag an edge one cycle past it
+    // Flag an edge one cycle past it, which can only be a fault in the bias phase
     bias_edge = limit - LATENCY + 0.5;
     pulse_start();
     wait_done(limit + SETTLE_CYCLES + RECHARGE_CYCLES + 200);
-    check_flags(0, 1);
+    check_flags(1, 1);
     check_count("bias", t_bias_exponent, t_bias_mantissa, limit);
     check(release_index == 1, "ground phase ran after a bias under-range");
     repeat (5) @(negedge clk);
     cmp_out = 1'b0;
+  endtask
+
+  // Comparator that never rises in the bias phase
+  task automatic case_dead_comparator();
+    longint limit = TIMEOUT_CYCLES;
+    reset_sequence();
+
+    // Keep the comparator low through the whole bias phase
+    bias_edge = -1.0;
+    ground_edge = -1.0;
+    fall_delay = 0.5;
+    pulse_start();
+    wait_done(limit + SETTLE_CYCLES + 100);
+    check_flags(1, 1);
+    check_idle_outputs("dead comparator");
+    check_count("bias", t_bias_exponent, t_bias_mantissa, limit);
+    check_count("ground", t_gnd_exponent, t_gnd_mantissa, 0);
+    check(release_index == 1, "ground phase ran after the bias phase ran out");
+    check(cycles_between(release_time[0], $realtime) >= limit, "bias phase ended early");
   endtask
 
   // Comparator that never falls in Settle or in Recharge
@@ -483,6 +492,7 @@ module tsense_ctrl_tb #(
     else if (case_name == "late_recharge_edge") case_late_recharge_edge();
     else if (case_name == "fault_at_release") case_fault_at_release();
     else if (case_name == "under_range") case_under_range();
+    else if (case_name == "dead_comparator") case_dead_comparator();
     else if (case_name == "stuck_comparator") case_stuck_comparator();
     else if (case_name == "reset_mid_phase") case_reset_mid_phase();
     else if (case_name == "start_while_busy") case_start_while_busy();
