@@ -3,8 +3,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/tsense.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout test check signoff pending convert mismatch fit clean
+.PHONY: all rtl layout test check signoff pending convert mismatch crossings pictures fit clean
 
 DRAWN := tsense_leak tsense_precharge tsense_gate_mux tsense_comparator
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -19,7 +20,7 @@ rtl:
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
-	mkdir -p build/layout/$*
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -f $@ || { tail -20 build/layout/$*/magic.log; exit 1; }
 
@@ -54,6 +55,15 @@ mismatch: rtl layout
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim $(CONFIG) spread --corner tt --samples $(MISMATCH_SAMPLES) | tee build/mismatch/spread.log
 	$(PYTHON) scripts/mismatch_summary.py build/signoff/tsense.sim.spread/spec/values.csv $(MISMATCH_SAMPLES) | tee build/mismatch/summary.txt
+
+# Run each drawn cell's shortest bench at the crossings of the ranges, on its extraction
+crossings: layout
+	$(PYTHON) scripts/crossings.py | tee build/crossings.log
+
+# Draw the small pictures of the drawn cells in doc/img (committed)
+pictures: layout
+	mkdir -p doc/img
+	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/img/$$cell.png || exit 1; done
 
 # Refit the readout curve from typical-corner runs of the core
 fit:
