@@ -39,7 +39,14 @@ XMKEN kick_foot en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.
 XMLEAK kick vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off leakage at least 100x that of XMSENSE at Vgs 0, so a dead loop restarts
 
 * input stage
-XMTAIL tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 units of XMPB, about 550 nA at tt
+XMTAIL1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units of XMPB, about 550 nA at tt
+XMTAIL2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2 of 4
+XMTAIL3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 3 of 4
+XMTAIL4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 4 of 4
+XMTAILD1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy unit, two each side of the tail keep the source row uniform
+XMTAILD2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy unit 2 of 4
+XMTAILD3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy unit 3 of 4
+XMTAILD4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy unit 4 of 4
 XMINP load_inp inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for headroom at 1.62 V and -40 C, 16 um2 for 4 mV pair offset
 XMINM load_inm inm tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMINP
 XMDP load_inp load_inp vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um2 for matching at a modest load on load_inp
