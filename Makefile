@@ -1,5 +1,8 @@
 # rhizo-therm
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 SIGNOFF ?= signoff
 CONFIG := signoff/tsense.toml
 PYTHON ?= python3
@@ -50,11 +53,12 @@ convert: rtl
 
 # Record the untrimmed reading over 100 fixed-seed mismatch samples at tt, on the extracted cells
 MISMATCH_SAMPLES := 100
+JOBS ?= $(shell nproc)
 
 mismatch: rtl layout
 	mkdir -p build/mismatch
-	$(SIGNOFF) sim $(CONFIG) spread --corner tt --samples $(MISMATCH_SAMPLES) | tee build/mismatch/spread.log
-	$(PYTHON) scripts/mismatch_summary.py build/signoff/tsense.sim.spread/spec/values.csv $(MISMATCH_SAMPLES) | tee build/mismatch/summary.txt
+	$(SIGNOFF) sim $(CONFIG) spread --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) | tee build/mismatch/spread.log
+	$(PYTHON) scripts/mismatch_summary.py build/signoff/tsense.sim.spread/spec/spread $(MISMATCH_SAMPLES) | tee build/mismatch/summary.txt
 
 # Run each drawn cell's shortest bench at the crossings of the ranges, on its extraction
 crossings: layout

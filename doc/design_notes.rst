@@ -13,7 +13,7 @@ Junction leakage does not cancel by geometry
 
 The first design matched the precharge PMOS drain to M1's drain in area and perimeter, so that the p+ junction leaking into sense cancels the n+ junction leaking out. In this kit the two junctions follow different laws. At 125 C the n+ junction of nfet_01v8_lvt leaks about 16.5 pA/um2 of area and 0.3 pA/um of perimeter, while the p+ junction of the PMOS leaks about 0.12 pA/um2 and 7.2 pA/um. A PMOS matched in geometry injects a tenth of the current that M1's drain removes. The net current on sense then reaches 15 to 50% of M1's channel current at Vgs = 0 at 125 C (W = 1 um, L = 1 um), which compresses L by several percent and reads many degrees high. The junction models carry no process corner, while the channel current moves threefold from ss to ff, so the error cannot be fitted away.
 
-The fix matches the two in current: M1 keeps one shared drain for its two fingers (0.725 um2), and the precharge PMOS is an hvt device of W = 1.7 um, L = 1 um, whose drain perimeter leaks the same current at 110 to 125 C. The ``leak`` bench weights the net current by the time that the discharge spends at each voltage, and gives -0.07 to +0.03% at 25 C and -0.02 to +0.02% at 125 C on tt, ss_cold and ff_hot in the second CI run, with at most 0.26% at 105 C on ss (``signoff sim`` with ``--at temp=105``). The ratio of the two junction leakages changes by about 10% from 85 to 125 C, which sets that residue.
+The fix matches the two in current: M1 keeps one shared drain for its two fingers (0.725 um2), and the precharge PMOS is an hvt device of W = 1.7 um, L = 1 um, whose drain perimeter leaks the same current at 110 to 125 C. The ``leak`` bench weights the net current by the time that the discharge spends at each voltage, and gives -0.07 to +0.03% at 25 C and -0.02 to +0.02% at 125 C on tt, ss_cold and ff_hot in the second CI run, with at most 0.26% at 105 C on ss (``signoff sim`` with ``--at temp=105``). The bench now sweeps 25 to 125 C in 10 C steps, and on the extracted cells the worst point is 0.261% at 95 C on ss_cold (``signoff run`` of the leakage device's configuration on commit a296fdf). The ratio of the two junction leakages changes by about 10% from 85 to 125 C, which sets that residue.
 
 Gate-induced drain leakage of the precharge switch
 --------------------------------------------------
@@ -55,37 +55,45 @@ Before the sensor bench was set, a 0.1 s slice of the whole sensor (core, contro
 Runs at the crossings of the ranges
 -----------------------------------
 
-The short block benches were run once outside CI with ``signoff sim``, at ff at 125 C and 1.62 V (on the ff_hot corner with ``--at vdd=1.62``), and on a scratch configuration whose corners pair the passives against the transistors (ss at -40 C and 1.62 V with low res and cap, ff at 125 C and 1.62 V with high res and cap). The slow and cold crossing is the ss_cold corner itself.
+``make crossings`` runs the shortest bench of each drawn cell once on its extraction, outside CI, at three crossings of the ranges: ss at -40 C and 1.62 V with low res and cap, ff at 125 C and 1.62 V with low res and cap, and the same with high res and cap. The slow and cold corner with high passives is ss_cold itself. The ``leak`` bench sets 25 to 125 C itself and the gate multiplexer's rows sit at 125 C, so at the ss crossing those two cells run at the crossing's process, supply and passives but not at -40 C. The figures below come from ``make crossings`` on the drawn cells of commit a296fdf, with the ``delay`` bench of the core run once more by ``signoff sim`` at ff_hot with ``--at vdd=1.62``. Every row is met.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Crossing
-     - Figure
-   * - delay
-     - ff, 125 C, 1.62 V
-     - t_bias 0.278 ms, delay 152 ns, bias_to_delay_ratio 1832
-   * - delay
-     - ff, 125 C, 1.62 V, high res and cap
-     - bias_to_delay_ratio 1888
-   * - startup
+   * - Cell and row
      - ss, -40 C, 1.62 V, low res and cap
-     - settle_us 8.8
-   * - startup
+     - ff, 125 C, 1.62 V, low res and cap
      - ff, 125 C, 1.62 V, high res and cap
-     - settle_us 7.2
-   * - trim
-     - ff, 125 C, 1.62 V, high res and cap
-     - low_c -12.87, high_c 13.07, max_step_c 0.90
-   * - leak
-     - ff, 125 C, 1.62 V
-     - net_pct 0.006
-   * - gatemux
-     - ff, 125 C, 1.62 V
-     - gate_error_uv -1.19
+   * - tsense_leak, leak_sweep (at most 0.3%)
+     - 0.261% (at 95 C)
+     - 0.084%
+     - 0.084%
+   * - tsense_leak, leak_25 (at most 0.1%)
+     - 0.025%
+     - 0.006%
+     - 0.006%
+   * - tsense_precharge, precharge_settle (at most 8 us)
+     - 0.17 us
+     - 0.13 us
+     - 0.16 us
+   * - tsense_gate_mux, gate_error at 125 C (at most 25 uV)
+     - -0.81 uV
+     - -1.19 uV
+     - -1.19 uV
+   * - tsense_gate_mux, gate_ground at 125 C (at most 25 uV)
+     - 0.58 uV
+     - 0.77 uV
+     - 0.77 uV
+   * - tsense_comparator, comparator_startup (at most 50 us)
+     - 11.0 us
+     - 6.7 us
+     - 6.3 us
+   * - core, delay_margin at 125 C (at least 100)
+     -
+     - 651
+     -
 
-The first delay run at the high-res crossing failed, because the deck read the threshold at the time of the comparator edge, which rounding put just past the last time point that ``stop when`` kept. The deck now reads the threshold at the edge itself (``find ... when``). At -40 C on ss with low res and cap the leak bench gives a net current of -1.3% of M1's, which is outside the 25 to 125 C range of its rows. The sensor only flags under-range there.
+The schematic's crossings, run before the layout, had found one failure: the ``delay`` bench read the threshold at the time of the comparator edge, which rounding put just past the last time point that ``stop when`` kept. The deck reads the threshold at the edge itself (``find ... when``). At -40 C on ss with low res and cap the leak bench gave a net current of -1.3% of M1's, which is outside the 25 to 125 C range of its rows, where the sensor only flags under-range.
 
 Comparator
 ----------
@@ -126,3 +134,10 @@ The leakage device, the precharge switch, the gate multiplexer and the comparato
 * The extracted comparator is slower than the schematic at the slow bias-phase slope, because its first-stage and level nodes carry 20 to 30 fF of wiring against a few fF of junction. At tt and 125 C the ``delay`` bench gives 213 ns on the schematic and 952 ns on the first extraction (bias_to_delay_ratio 2818 and 658). Reordering the tracks brought the extraction to 708 ns (ratio 885), so the row holds with a wide margin, but the plan's target of 1000 comparator delays in the bias phase is missed. The remaining delay is the time that the small second-stage current takes to lift level through its wiring, which a tighter floor of the second stage would cut.
 
 The extracted sense node carries 46 fF of wiring and plate-edge capacitance to vss beside the 0.98 pF capacitor, so both discharge times are about 4.7% longer than on the schematic. L cancels it. The extracted drain junctions of M1 (0.725 um2, 5.58 um) and of the precharge switch (0.493 um2, 3.98 um) equal the schematic's, so the ``leak`` bench gives the same figures on the schematic and on the extraction.
+
+Mismatch record
+---------------
+
+``make mismatch`` runs the ``spread`` bench on the extracted cells with 100 fixed-seed mismatch samples at tt and 27 C, outside CI, and summarises the reading error before trim. On the drawn cells of commit a296fdf, 99 samples gave a reading, with a mean of -0.0004 C, a sigma of 0.49 C and a worst error of -1.29 C, well inside the +-10 C of the spread row.
+
+Sample 42 gave no reading. ngspice stopped at the enable edge, 2.005 us into the bias phase, with "Timestep too small" on the branch of a trim source. In that sample the operating point did not converge and ngspice fell back to a transient operating point, and the state it reached then failed at the edge. The same deck with Gear integration in the coarse pass runs through and gives L = 2.992. The run is kept as a failure in the record, and the core benches keep trapezoidal integration, because every other sample and every corner run passes with it.

@@ -19,8 +19,9 @@ XMUX gate vbias sel_b vdd vss tsense_gate_mux
 XDIV vref en_b trim0_b trim1_b trim2_b trim3_b trim4_b vbias vthr vdd vss tsense_divider
 XCMP sense vthr en_b cmp_out vdd vss tsense_comparator
 
-* Estimated wire loads
-* sense runs from the capacitor past the switch to the comparator, about 40 um of metal 2
+* Estimated wire loads between the blocks
+* The top level is not drawn, so these stay. Wiring inside a drawn cell comes with its extraction.
+* sense runs from the leakage cell's pin past the switch to the comparator's, about 40 um of metal 2
 CW_SENSE sense vss 8f
 CW_GATE gate vss 4f
 CW_VBIAS vbias vss 6f

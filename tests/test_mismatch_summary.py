@@ -8,40 +8,49 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import mismatch_summary  # noqa: E402
 
-HEADER = "row,where,value,unit,netlist\n"
 
-
-def write(tmp_path, lines):
-    path = tmp_path / "values.csv"
-    path.write_text(HEADER + "".join(lines))
-    return path
+def write_samples(tmp_path, readings):
+    for sample, text in readings.items():
+        folder = tmp_path / f"tt_temp_27_sample_{sample}"
+        folder.mkdir()
+        if text is not None:
+            (folder / "post.log").write_text(text)
+    return tmp_path
 
 
 def test_known_mean_sigma_and_worst(tmp_path):
-    path = write(tmp_path, [
-        "spread_untrimmed,tt temp=27 sample 1,1.0,C,extracted\n",
-        "spread_untrimmed,tt temp=27 sample 2,-3.0,C,extracted\n",
-        "spread_untrimmed,tt temp=27 sample 3,2.0,C,extracted\n",
-        "other_row,tt temp=27,50.0,C,extracted\n",
-    ])
-    summary = mismatch_summary.summarise(mismatch_summary.read_errors(path), 3)
+    folder = write_samples(tmp_path, {
+        1: "log_ratio = 2.98\nreading_error_c = 1.0\n",
+        2: "reading_error_c = -3.0\n",
+        3: "reading_error_c = 2.0\n",
+    })
+    errors, failed = mismatch_summary.read_errors(folder, 3)
+    assert failed == []
+    summary = mismatch_summary.summarise(errors)
     assert summary["mean_c"] == pytest.approx(0.0)
     assert summary["sigma_c"] == pytest.approx(math.sqrt(7.0))
     assert summary["worst_c"] == -3.0
 
 
 def test_worst_is_taken_by_magnitude_in_either_order():
-    assert mismatch_summary.summarise([2.5, -4.0], 2)["worst_c"] == -4.0
-    assert mismatch_summary.summarise([-4.0, 2.5], 2)["worst_c"] == -4.0
-    assert mismatch_summary.summarise([4.0, -2.5], 2)["worst_c"] == 4.0
+    assert mismatch_summary.summarise({1: 2.5, 2: -4.0})["worst_c"] == -4.0
+    assert mismatch_summary.summarise({1: -4.0, 2: 2.5})["worst_c"] == -4.0
+    assert mismatch_summary.summarise({1: 4.0, 2: -2.5})["worst_c"] == 4.0
 
 
-def test_missing_garbled_or_short_input_fails(tmp_path):
+def test_a_sample_without_a_reading_is_listed_as_failed(tmp_path):
+    folder = write_samples(tmp_path, {1: "reading_error_c = 1.0\n", 2: "ngspice stopped\n",
+                                      3: None, 4: "reading_error_c = 2.0\n"})
+    errors, failed = mismatch_summary.read_errors(folder, 5)
+    assert sorted(errors) == [1, 4]
+    assert failed == [2, 3, 5]
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(mismatch_summary.SummaryError):
-        mismatch_summary.read_errors(tmp_path / "absent.csv")
-    garbled = write(tmp_path, ["spread_untrimmed,tt temp=27 sample 1,banana,C,extracted\n"])
+        mismatch_summary.read_errors(tmp_path / "absent", 3)
+    folder = write_samples(tmp_path, {1: "reading_error_c = banana\n"})
     with pytest.raises(mismatch_summary.SummaryError):
-        mismatch_summary.read_errors(garbled)
-    short = write(tmp_path, ["spread_untrimmed,tt temp=27 sample 1,1.0,C,extracted\n"])
+        mismatch_summary.read_errors(folder, 1)
     with pytest.raises(mismatch_summary.SummaryError):
-        mismatch_summary.summarise(mismatch_summary.read_errors(short), 100)
+        mismatch_summary.summarise({1: 1.0})
