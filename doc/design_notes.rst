@@ -52,6 +52,8 @@ Timed slice at -40 C
 
 Before the sensor bench was set, a 0.1 s slice of the whole sensor (core, controller in d_cosim from the 100 kHz XSPICE clock, 10 us step) was run at -40 C on ss at 1.62 V with ``signoff sim`` on a copy of the sensor bench cut to 0.1 s. It took 35.5 s of analysis time, about 355 CPU seconds per simulated second. At -40 C on ss the bias phase itself ends after 6.9 s (``cold`` bench), so the run covers about 17 s before the ground phase passes 10 s, which at that rate is about 100 minutes. With reltol = 1e-3 in the sensor deck alone the same slice took 19.4 s, so the run lasts about 55 minutes, and the bench's ``minutes`` is 100. The same slice with a 100 us step took 20.5 s, but that step fails at control edges (see above).
 
+With the extracted cells the whole sensor at -40 C on ss took 2370 s of analysis for 17.2 s of simulated time in CI run 3 (138 CPU seconds per simulated second), and the whole of CI took 43 minutes, so finding 16 of the design review needed no cut.
+
 Runs at the crossings of the ranges
 -----------------------------------
 
@@ -140,4 +142,4 @@ Mismatch record
 
 ``make mismatch`` runs the ``spread`` bench on the extracted cells with 100 fixed-seed mismatch samples at tt and 27 C, outside CI, and summarises the reading error before trim. On the drawn cells of commit a296fdf, 99 samples gave a reading, with a mean of -0.0004 C, a sigma of 0.49 C and a worst error of -1.29 C, well inside the +-10 C of the spread row.
 
-Sample 42 gave no reading. ngspice stopped at the enable edge, 2.005 us into the bias phase, with "Timestep too small" on the branch of a trim source. In that sample the operating point did not converge and ngspice fell back to a transient operating point, and the state it reached then failed at the edge. The same deck with Gear integration in the coarse pass runs through and gives L = 2.992. The run is kept as a failure in the record, and the core benches keep trapezoidal integration, because every other sample and every corner run passes with it.
+Sample 42 gave no reading. ngspice stopped on the enable edge, 2.005 us into the run, with "Timestep too small" on the branch of a trim source. In that sample the operating point did not converge and ngspice fell back to a transient operating point, and the state it reached then failed at the edge. The same deck with Gear integration in the coarse pass runs through and gives L = 2.992. The run is kept as a failure in the record, and the core benches keep trapezoidal integration, because every other sample and every corner run passes with it.
