@@ -2,8 +2,8 @@ Gate multiplexer: M1 gate against the trim tap
 
 * Multiplexer loaded by M1, the two fingers of the leakage device on one drain
 XMUX gate tap sel vdd_dut 0 tsense_gate_mux
-XM1A sense gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=2.5 L=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58
-XM1B sense gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=2.5 L=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM1A sense gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=2.5 L=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ M1 finger, gate load of the multiplexer
+XM1B sense gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=2.5 L=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ second M1 finger
 
 * Supply, select and sense
 VDD vdd_dut 0 {vdd}

@@ -121,7 +121,7 @@ The first CI run of the ``cold`` bench counted one early edge at ff at -40 C. Th
 Layout
 ------
 
-The leakage device, the precharge switch, the gate multiplexer and the comparator are drawn by Magic scripts in layout/ from the kit's device generators. The faults below were met while the cells were drawn.
+The leakage device, the precharge switch, the gate multiplexer and the comparator are drawn by Magic scripts in layout/ from the kit's device generators. The faults below were met while the cells were drawn. Their figures come from ``signoff extract``, ``signoff run --only drc,lvs`` and ``signoff sim`` runs on the layouts as they stood while being drawn, which were not committed, except where a commit is named.
 
 * The stack that lifts M1's drain to metal 4 first had a 0.4 x 0.4 um metal 3 landing (0.16 um2), below the 0.24 um2 minimum area, and failed both DRC decks. The landing is 0.5 x 0.6 um.
 * Magic truncates a coordinate given in um to its internal grid, so an edge at 6.075 um landed at 6.070 um and broke a via enclosure. The gate multiplexer's script rounds every coordinate to the 5 nm grid before it paints.
@@ -130,16 +130,16 @@ The leakage device, the precharge switch, the gate multiplexer and the comparato
 * The first route of gate ran 0.19 um above the pull-down's gate and coupled 0.31 fF of ``pd`` onto the M1 gate. It now runs higher with a vss line between, and the extracted coupling is 0.07 fF from ``pd`` and 0.06 fF from ``tg``.
 
 * In the comparator's first floor every metal 2 spine ran the full 108 um height at 1 um pitch, which gave 8.4 fF from degen to kick, 12.7 fF from kick to pbias and 6.1 fF from inp to out. The inp to out coupling could kick the sense node by about 11 mV when the output switches, more than the 5 mV of hysteresis. Each spine now covers only its own span, and the inputs and bias nets sit away from kick and the logic nets.
-* The diode loads were first split into two 0.5 um fingers each, for an ABBA pattern. Two 0.5 um devices (L = 2 um) carry 1.46 to 1.99 times the current of one 1 um device in this kit, because they fall in another model bin, which would change the gain that the cross-coupled pair is sized for. The loads keep single 1 um fingers.
-* XMTAIL was a single W = 16 um, L = 4 um device in the schematic, which the models give about four times the current of one 2/4 um unit (its comment said four units). Drawn as eight units it carried eight, and the comparator drew 1.35 uA at tt instead of 0.82 uA. The schematic now has four separate 2/4 um units, as drawn, with two shorted dummy units on each side in the row, and the extracted comparator draws 0.81 uA at tt (``startup`` bench).
-* With the extracted comparator the ``supply`` bench stopped at the enable edge at 1.62 V with "Timestep too small". pbias, falling during start-up, coupled 5.3 fF into nbias, which went to -0.11 V, and en_n coupled into level. The spines were reordered and each row's tracks are assigned in an order that keeps nets that move against each other apart, and the bench runs through at every corner.
-* The extracted comparator is slower than the schematic at the slow bias-phase slope, because its first-stage and level nodes carry 20 to 30 fF of wiring against a few fF of junction. At tt and 125 C the ``delay`` bench gives 213 ns on the schematic and 952 ns on the first extraction (bias_to_delay_ratio 2818 and 658). Reordering the tracks brought the extraction to 708 ns (ratio 885), so the row holds with a wide margin, but the plan's target of 1000 comparator delays in the bias phase is missed. The remaining delay is the time that the small second-stage current takes to lift level through its wiring, which a tighter floor of the second stage would cut.
+* The diode loads were first split into two 0.5 um fingers each, for an ABBA pattern. In a short ngspice check outside the project, two 0.5 um devices (L = 2 um) carried 1.46 to 1.99 times the current of one 1 um device, because they fall in another model bin, which would change the gain that the cross-coupled pair is sized for. The loads keep single 1 um fingers.
+* XMTAIL was a single W = 16 um, L = 4 um device in the schematic, which the models give about four times the current of one 2/4 um unit (its comment said four units). Drawn as eight units it carried eight, and the comparator drew 1.35 uA at tt instead of 0.82 uA. The schematic now has four separate 2/4 um units, as drawn, with two shorted dummy units on each side in the row, and the extracted comparator draws 0.81 uA at tt (``startup`` bench, ``signoff sim`` on the layout of commit a296fdf).
+* With the extracted comparator the ``supply`` bench stopped at the enable edge at 1.62 V with "Timestep too small". pbias, falling during start-up, coupled 5.3 fF into nbias, which went to -0.11 V, and en_n coupled into level. The spines were reordered and each row's tracks are assigned in an order that keeps nets that move against each other apart, and the bench runs through at every corner (CI run 3).
+* The extracted comparator is slower than the schematic at the slow bias-phase slope, because its first-stage and level nodes carry 20 to 30 fF of wiring against a few fF of junction. At tt and 125 C the ``delay`` bench gives 213 ns on the schematic and 952 ns on the first extraction (bias_to_delay_ratio 2818 and 658). Reordering the tracks brought the extraction to 708 ns (ratio 885 in CI run 3, on the layout of commit a296fdf), so the row holds with a wide margin, but the plan's target of 1000 comparator delays in the bias phase is missed. The remaining delay is the time that the small second-stage current takes to lift level through its wiring, which a tighter floor of the second stage would cut.
 
-The extracted sense node carries 46 fF of wiring and plate-edge capacitance to vss beside the 0.98 pF capacitor, so both discharge times are about 4.7% longer than on the schematic. L cancels it. The extracted drain junctions of M1 (0.725 um2, 5.58 um) and of the precharge switch (0.493 um2, 3.98 um) equal the schematic's, so the ``leak`` bench gives the same figures on the schematic and on the extraction.
+In the extraction of commit a296fdf the sense node carries 46 fF of wiring and plate-edge capacitance to vss beside the 0.98 pF capacitor, so both discharge times are about 4.7% longer than on the schematic. L cancels it. The extracted drain junctions of M1 (0.725 um2, 5.58 um) and of the precharge switch (0.493 um2, 3.98 um) equal the schematic's, so the ``leak`` bench gives the same figures on the schematic and on the extraction.
 
 Mismatch record
 ---------------
 
 ``make mismatch`` runs the ``spread`` bench on the extracted cells with 100 fixed-seed mismatch samples at tt and 27 C, outside CI, and summarises the reading error before trim. On the drawn cells of commit a296fdf, 99 samples gave a reading, with a mean of -0.0004 C, a sigma of 0.49 C and a worst error of -1.29 C, well inside the +-10 C of the spread row.
 
-Sample 42 gave no reading. ngspice stopped on the enable edge, 2.005 us into the run, with "Timestep too small" on the branch of a trim source. In that sample the operating point did not converge and ngspice fell back to a transient operating point, and the state it reached then failed at the edge. The same deck with Gear integration in the coarse pass runs through and gives L = 2.992. The run is kept as a failure in the record, and the core benches keep trapezoidal integration, because every other sample and every corner run passes with it.
+Sample 42 gave no reading. ngspice stopped on the enable edge, 2.005 us into the run, with "Timestep too small" on the branch of a trim source. In that sample the operating point did not converge and ngspice fell back to a transient operating point, and the state it reached then failed at the edge. A copy of that sample's deck, changed outside the project to use Gear integration in the coarse pass, ran through and gave L = 2.992. The run is kept as a failure in the record, and the core benches keep trapezoidal integration, because every other sample and every corner run passes with it.

@@ -78,9 +78,9 @@ All four end in SIGNOFF PASS. The layout fault (the sense run painted on metal 3
 
 signoff notes that the operating points of the spread, monotonic, supply, sensor, cold and startup benches converged only through ngspice's transient fallback, because nodes joined only by off devices carry currents far below gmin while the comparator is disabled. The design notes (section Comparator) describe the state that the fallback reaches, and every bench starts its conversion from it.
 
-At ff_hot the whole sensor reads +3.4 C before trim with t_bias of 0.365 ms (37 cycles of the 100 kHz bench clock), and at 85 C on ss_cold t_bias is 4.23 ms and t_gnd 51.4 ms. The extraction adds 46 fF to the sense node, so both discharge times are about 5% longer than on the schematic, and L is unchanged.
+At ff_hot the whole sensor reads +3.4 C before trim with t_bias of 0.365 ms (37 cycles of the 100 kHz bench clock), and at 85 C on ss_cold t_bias is 4.23 ms and t_gnd 51.4 ms. The extraction of the leakage device adds 46 fF to the sense node, so both discharge times are about 5% longer than on the schematic, and L is unchanged.
 
-The extracted comparator is slower at the bias-phase slope than its schematic (708 ns against 213 ns at tt and 125 C). delay_margin holds with a wide margin, but at ff_hot the ratio of 580 misses the plan's own target of 1000 comparator delays, which the error budget's 0.2 C line assumes. The design notes give the cause.
+The extracted comparator is slower at the bias-phase slope than its schematic (708 ns against 213 ns at tt and 125 C, from the `delay` bench of CI run 3 and from `signoff sim` with `--schematic` on the same comparator schematic). delay_margin holds with a wide margin, but at ff_hot the ratio of 580 misses the plan's own target of 1000 comparator delays, which the error budget's 0.2 C line assumes. The design notes give the cause.
 
 Records made outside CI, on the drawn cells of commit a296fdf:
 - `make crossings`: every cell's row holds at ss, -40 C, 1.62 V with low passives and at ff, 125 C, 1.62 V with either passives (table in doc/design_notes.rst).
