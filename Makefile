@@ -8,7 +8,7 @@ CONFIG := signoff/tsense.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout test check signoff pending convert mismatch crossings pictures fit clean
+.PHONY: all rtl layout test check signoff pending convert mismatch crossings pictures plots fit flow clean
 
 DRAWN := tsense_leak tsense_precharge tsense_gate_mux tsense_comparator
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -47,9 +47,12 @@ signoff: rtl layout
 
 check: test pending signoff
 
-# Convert once at the typical corner with the controller in the loop
-convert: rtl
-	$(SIGNOFF) sim $(CONFIG) sensor --corner tt
+# Convert once at the typical corner with the controller in the loop, then summarise
+CONVERT_OUT := build/convert
+
+convert: rtl layout
+	$(SIGNOFF) sim $(CONFIG) sensor --corner tt --out $(CONVERT_OUT)
+	$(PYTHON) scripts/convert_summary.py $(CONVERT_OUT)/spec/sensor/tt
 
 # Record the untrimmed reading over 100 fixed-seed mismatch samples at tt, on the extracted cells
 MISMATCH_SAMPLES := 100
@@ -69,9 +72,26 @@ pictures: layout
 	mkdir -p doc/img
 	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/img/$$cell.png || exit 1; done
 
+# Draw the datasheet plots in doc/img (committed) from a sign-off run, with matplotlib from its own venv
+VENV := build/venv
+PLOT_SPEC ?= build/signoff/tsense/spec
+PLOT_OUT ?= doc/img
+
+$(VENV)/matplotlib.stamp:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib
+	touch $@
+
+plots: $(VENV)/matplotlib.stamp
+	$(VENV)/bin/python scripts/datasheet_plots.py $(PLOT_SPEC) --out $(PLOT_OUT)
+
 # Refit the readout curve from typical-corner runs of the core
 fit:
 	$(PYTHON) scripts/fit_readout.py
+
+# Take the controller through the stock OpenROAD flow into build/flow
+flow:
+	flow/run_flow.sh
 
 clean:
 	rm -rf build

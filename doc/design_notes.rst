@@ -137,6 +137,25 @@ The leakage device, the precharge switch, the gate multiplexer and the comparato
 
 In the extraction of commit a296fdf the sense node carries 46 fF of wiring and plate-edge capacitance to vss beside the 0.98 pF capacitor, so both discharge times are about 4.7% longer than on the schematic. L cancels it. The extracted drain junctions of M1 (0.725 um2, 5.58 um) and of the precharge switch (0.493 um2, 3.98 um) equal the schematic's, so the ``leak`` bench gives the same figures on the schematic and on the extraction.
 
+Model
+-----
+
+The ``model`` bench simulates each block through the sign-off's header and netlist, so the drawn cells are their extractions, and hands the results to tsense/model.py. The faults below were met while it was built. Their figures come from ``signoff sim`` runs of the bench on the working tree before it was committed, except where a run is named.
+
+* The first comparator-delay run started the whole core from an operating point with the comparator enabled and sense set by ``.ic``. At ff_hot that operating point took 108 s (dynamic gmin stepping failed), and a start from ``uic`` with a supply ramp forward-biased the precharge switch's drain and emptied sense. The delay is now taken on the comparator alone, with the real divider on inm and a ramp through 1 kOhm on inp at the slope of each phase, because sense falls at a constant slope to a few parts in a thousand near the threshold.
+* Ramps that began 6 mV above the threshold found the comparator already high at 125 C, because the operating point fell inside the hysteresis. Each ramp now starts 20 mV above.
+* The edge kicks vthr by a few hundred microvolts, so a crossing taken on sense minus vthr coincided with the edge itself and gave a delay of 1 ns. The threshold is read at the start of the ramp.
+* At -40 C on tt at 1.8 and 1.98 V the precharge switch's channel off-current into sense exceeds M1's current at Vgs = 0 below about 0.36 and 0.53 V, so the ground phase there never reaches the threshold and ends in under-range. The model gives such a phase an infinite time, and the under-range onset is then the next warmer temperature with a finite phase.
+* The agreement of the model with the core (0.0004 to 0.001% in L at 25, 85 and 125 C) is close because both use the same devices: the model integrates the DC currents of the extracted cells, and the core's transient is quasi-static except near the edge, which the comparator runs carry.
+
+The first second circuit fault gave the precharge switch the standard-Vt PMOS (tests/faults/precharge_standard_vt.patch). At L = 1 um its off-current at 125 C on ff stays small against M1's ground-phase current, and trim1_error at ff_hot moved only from 1.38 to 1.99 C, so the fault is not caught. It is kept as a listed miss and is not a [[fault]] entry. The fault that stands is the switch widened to 3.4 um (tests/faults/precharge_widened.patch), which gives trim1_error = -3.85 C at ff_hot and so fails the row.
+
+Controller flow and its bench
+-----------------------------
+
+* The first corner timing script ran ``extract_parasitics`` but never gave the result to the timer, and 730 drivers stayed unannotated, so the slow setup slack came out about 2 ns optimistic (20.5 against 18.5 ns). The script now writes the SPEF, reads it back, and stops if any net with loads lacks parasitics.
+* With the logic fault applied, ``ctrl_bench`` printed no figure but an error, because tests/ctrl/run_ctrl_tests.py exited 1 on a failed case and echoed the testbench's lines that begin with ERROR, which the sign-off takes for a broken run. The runner now indents each echoed line under its case name and exits 1 only when a run can't be read (or with ``--strict``, which ``make -C rtl ctrl-test`` uses), so a failed case is a measured count.
+
 Mismatch record
 ---------------
 

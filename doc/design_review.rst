@@ -83,17 +83,17 @@ A second reading of the first circuit and of the revised plan found six more cas
      - The sense-leak rows sat at 25 and 125 C, where the junction match crosses zero, while the worst point lies near 95 to 105 C. A small change of either junction in the layout could pass both rows and still miss 0.3% inside the range.
      - medium
      - The ``leak`` bench sweeps 25 to 125 C in 10 C steps and is judged at its worst point, with the 25 C point held to 0.1%.
-     - ``leak`` bench (rows sense_leak_25 and sense_leak_sweep) on the extracted cells, and in the configuration of the leakage device.
+     - ``leak`` bench (rows sense_leak_25 and sense_leak_sweep) on the extracted cells, and in the configuration of the leakage device. The ``model`` bench takes the net non-gate current from the same sweep range (its ``channel`` block run, -40 to 125 C) into every reading, so trim1_error sees the worst point wherever it lies.
    * - 13
      - The model's one-point trim could pick the code separately at each supply and so trim away the supply shift.
      - medium
      - One code, chosen at 27 C and 1.8 V, is held at 1.62 and 1.98 V.
-     - Comes with the model (signoff/pending).
+     - ``model`` bench (trim1_error, trim2_error), whose block runs are made at 1.62, 1.8 and 1.98 V at every process corner; tests/test_model.py case ``test_supply_dependence_survives_one_code`` (L that moves by 0.4% with supply reads more than 1 C off with one code, and within 0.6 C with a code chosen at each supply).
    * - 14
      - In the ground phase at 125 C on ff the off transmission gate leaks into the M1 gate through the pull-down. The first circuit shows under 1 uV, but no row guarded it.
      - low
      - Own row on the ground-phase gate offset.
-     - ``gatemux`` bench (row gate_ground, at most 25 uV at 125 C), in the core configuration and in that of the gate multiplexer.
+     - ``gatemux`` bench (row gate_ground, at most 25 uV at 125 C), in the core configuration and in that of the gate multiplexer. The ``model`` bench takes the gate error of both phases from its ``gate`` block run at every temperature and supply, and the multiplexer's settling after each switch from its ``release`` run.
    * - 15
      - The trim bench loaded the divider with stand-in devices instead of its next stages.
      - low

@@ -39,7 +39,7 @@ cosim-smoke: cosim
 
 # Run the self-checking testbench at 32 MHz and 100 kHz
 ctrl-test:
-	python3 $(ROOT)/tests/ctrl/run_ctrl_tests.py
+	python3 $(ROOT)/tests/ctrl/run_ctrl_tests.py --strict
 
 # Read the controller as synthesis does, and lint it
 lint: | $(BUILD)

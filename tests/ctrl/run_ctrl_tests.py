@@ -68,6 +68,7 @@ def main():
     parser.add_argument("--case", action="append", choices=CASES,
                         help="run only this case (repeatable)")
     parser.add_argument("--verbose", action="store_true", help="print every log")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when a case fails")
     arguments = parser.parse_args()
     selected = set(arguments.case or CASES)
 
@@ -99,7 +100,7 @@ def main():
             if not ok or arguments.verbose:
                 for line in log.splitlines():
                     if line.startswith(("ERROR", "  ")) or arguments.verbose:
-                        print(f"    {line}")
+                        print(f"    {case}: {line.strip()}")
             passed += ok
             failed += not ok
 
@@ -109,7 +110,9 @@ def main():
     else:
         print(f"unknown_outputs = {unknown_outputs}")
     print(f"{passed} passed, {failed} failed")
-    return 1 if failed or unread else 0
+
+    # A failed case is a measured figure, so only --strict turns it into an exit status
+    return 1 if unread or (failed and arguments.strict) else 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,31 @@
+* Sense node: small-signal capacitance against sense level and temperature
+
+* Sense node as in the core, in a phase: switch off, gate at ground, comparator enabled
+XLEAK sense gate 0 tsense_leak
+XPRE sense pre_n vdd_dut tsense_precharge
+XCMP sense vthr en cmp_out vdd_dut 0 tsense_comparator
+CW_SENSE sense 0 8f
+CLOAD_OUT cmp_out 0 30f
+VDD vdd_dut 0 {supply}
+VPRE pre_n 0 {supply}
+VEN en 0 {supply}
+VGATE gate 0 0
+VTHR vthr 0 {threshold}
+VSENSE sense 0 dc 1.0 ac 1
+
+.control
+* Read the charge that each level takes at 1 kHz
+foreach celsius $cap_temperatures
+  option temp = $celsius
+  let level = $sense_high
+  while level ge $sense_low
+    alter VSENSE dc = $&level
+    ac lin 1 1k 1k
+    let farads = -imag(i(VSENSE)) / (2 * pi * 1000)
+    echo "capacitance $celsius $&level $&farads"
+    destroy all
+    let level = level - $sense_step
+  end
+  echo "progress: capacitance at $celsius C"
+end
+.endc

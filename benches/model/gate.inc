@@ -1,0 +1,68 @@
+* Gate path: trim taps, threshold and the M1 gate in both phases
+
+* Divider with the multiplexer and M1 on vbias, the comparator on vthr
+XDIV vref_pin en trim0 trim1 trim2 trim3 trim4 vbias vthr vdd_dut 0 tsense_divider
+XMUX gate vbias sel vdd_dut 0 tsense_gate_mux
+XLEAK sense gate 0 tsense_leak
+XCMP sense vthr en cmp_out vdd_dut 0 tsense_comparator
+CW_GATE gate 0 4f
+CW_VBIAS vbias 0 6f
+CW_VTHR vthr 0 8f
+CLOAD_OUT cmp_out 0 30f
+
+* Supply, reference and sense held mid-discharge
+VDD vdd_dut 0 {supply}
+VREF vref_src 0 {vref}
+RREF vref_src vref_pin 100
+VSENSE sense_src 0 1.0
+RSENSE sense_src sense 1k
+
+* Controls through a driver resistance
+VEN en_src 0 {supply}
+REN en_src en 1k
+VSEL sel_src 0 {supply}
+RSEL sel_src sel 1k
+VT0 t0_src 0 {supply}
+RT0 t0_src trim0 1k
+VT1 t1_src 0 {supply}
+RT1 t1_src trim1 1k
+VT2 t2_src 0 {supply}
+RT2 t2_src trim2 1k
+VT3 t3_src 0 {supply}
+RT3 t3_src trim3 1k
+VT4 t4_src 0 0
+RT4 t4_src trim4 1k
+
+.control
+* Read every code in the bias phase, then the ground phase, at each temperature
+foreach celsius $temperatures
+  option temp = $celsius
+  alter VSEL dc = $supply
+  let code = 0
+  while code < 32
+    let bit = code - 2 * floor(code / 2)
+    alter VT0 dc = $&bit * $supply
+    let bit = floor(code / 2) - 2 * floor(code / 4)
+    alter VT1 dc = $&bit * $supply
+    let bit = floor(code / 4) - 2 * floor(code / 8)
+    alter VT2 dc = $&bit * $supply
+    let bit = floor(code / 8) - 2 * floor(code / 16)
+    alter VT3 dc = $&bit * $supply
+    let bit = floor(code / 16)
+    alter VT4 dc = $&bit * $supply
+    op
+    let tap_uv = 1e6 * v(vbias)
+    let error_uv = 1e6 * (v(gate) - v(vbias))
+    let threshold_uv = 1e6 * v(vthr)
+    echo "gate_bias $celsius $&code $&tap_uv $&error_uv $&threshold_uv"
+    destroy all
+    let code = code + 1
+  end
+  alter VSEL dc = 0
+  op
+  let ground_uv = 1e6 * v(gate)
+  echo "gate_ground $celsius $&ground_uv"
+  destroy all
+  echo "progress: gate path at $celsius C"
+end
+.endc
