@@ -34,7 +34,7 @@ test: rtl
 # Print the open items, then run the whole sign-off
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@grep -v '^#' signoff/pending || echo "none"
 
 # Run the whole sign-off of each drawn cell, then of the sensor
 CELL_CONFIGS := $(DRAWN:%=signoff/%.toml)

@@ -16,7 +16,6 @@ SUPPLIES = (1.62, 1.8, 1.98)
 AGREEMENT_TEMPS = (25, 85, 125)
 NOISE_TEMPS = (25, 125)
 READING_TEMPS = [27] + list(range(25, 126, 10))
-WORKERS = 3
 
 
 def environment(name):
@@ -51,9 +50,15 @@ def main():
     print(f"model: block runs for {corner} at {', '.join(str(value) for value in SUPPLIES)} V", flush=True)
 
     # Run the blocks at each supply, and the core at the corner's own
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Each corner's bench runs beside the other benches, so it takes a quarter of the cores.
+    if not Path(header).is_file() or not Path(netlist).is_file():
+        raise blockruns.BlockRunError(f"missing header {header} or netlist {netlist}")
+    workers = min(len(SUPPLIES), max(1, (os.cpu_count() or 1) // 4))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         core_future = pool.submit(blockruns.core_run, folder / "core", header, netlist, AGREEMENT_TEMPS)
-        gathered = blockruns.all_supplies(folder, header, netlist, SUPPLIES, WORKERS)
+        futures = {supply: pool.submit(blockruns.supply_blocks, folder / f"supply_{supply:.2f}", header, netlist, supply)
+                   for supply in SUPPLIES}
+        gathered = {supply: future.result() for supply, future in futures.items()}
         core_times = core_future.result()
     by_supply = {supply: blocks for supply, (blocks, _) in gathered.items()}
     supply_current = {supply: current for supply, (_, current) in gathered.items()}

@@ -241,7 +241,7 @@ def main(argv):
                        "Reading error after one-point trim at 27 C (model)", "Error (C)")
     if "current" in data:
         draw_by_supply(data["current"], arguments.out / "supply_current.png",
-                       "Analog supply current while converting", "Current (uA)")
+                       "Analog supply current, core enabled (extracted)", "Current (uA)")
     return 0
 
 

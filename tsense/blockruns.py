@@ -2,12 +2,11 @@
 import math
 import os
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .model import Blocks, ModelError
+from .model import Blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -311,16 +310,3 @@ def supply_blocks(folder, header, netlist, supply_v):
     supply_ua = {temp: values["supply_ua"] for temp, values in release.items()}
     return blocks, supply_ua
 
-
-def all_supplies(folder, header, netlist, supplies, workers):
-    if not Path(header).is_file() or not Path(netlist).is_file():
-        raise BlockRunError(f"missing header {header} or netlist {netlist}")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {supply: pool.submit(supply_blocks, Path(folder) / f"supply_{supply:.2f}", header, netlist, supply)
-                   for supply in supplies}
-        return {supply: future.result() for supply, future in futures.items()}
-
-
-def check_blocks(blocks):
-    if set(blocks.channel) != set(TEMPERATURES):
-        raise ModelError("the channel runs miss a temperature")

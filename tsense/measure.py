@@ -11,11 +11,11 @@ class MeasureError(ValueError):
     pass
 
 
-def read_figures(text):
+def read_figures(text, pattern=FIGURE_LINE):
     # Collect "name = value" lines; a garbled value under a known name is an error
     figures = {}
     for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
+        match = pattern.match(line)
         if not match:
             continue
         name, value = match.groups()

@@ -45,9 +45,6 @@ class Blocks:
     kick: dict = field(default_factory=dict)
     settle: dict = field(default_factory=dict)
 
-    def temperatures(self):
-        return sorted(self.channel)
-
 
 def interpolate(table, temp_c):
     """Linear in temperature between the temperatures that a block ran at, held at the ends."""
@@ -83,8 +80,7 @@ def discharge_time(blocks, gate_v, temp_c, phase):
 
     A node whose current reaches zero before the trip point never trips, and its time is infinite.
     """
-    start = blocks.supply_v + float(interpolate(blocks.kick, temp_c)) if blocks.kick else blocks.supply_v
-    trip = float(interpolate(blocks.threshold, temp_c)) + float(interpolate(blocks.offset, temp_c))
+    trip, start = swing(blocks, temp_c)
     if not blocks.sense_v[0] < trip < start <= blocks.sense_v[-1]:
         raise ModelError(f"the swing {trip:.4f} to {start:.4f} V lies outside the sense grid")
     current = channel_current(blocks, gate_v, temp_c) + blocks.net[temp_c]
@@ -93,18 +89,13 @@ def discharge_time(blocks, gate_v, temp_c, phase):
     span = (blocks.sense_v >= trip - SENSE_GRID_TOLERANCE) & (blocks.sense_v <= start + SENSE_GRID_TOLERANCE)
     if np.any(current[span] <= 0):
         return math.inf
-    capacitance = np.interp(blocks.sense_v, *capacitance_curve(blocks, temp_c))
+    capacitance = np.interp(blocks.sense_v, *interpolate_curve(blocks.capacitance, temp_c))
     levels = np.linspace(trip, start, 2001)
     integrand = np.interp(levels, blocks.sense_v, capacitance / current)
     seconds = float(np.trapezoid(integrand, levels))
     if blocks.delay:
         seconds += float(interpolate(blocks.delay[phase], temp_c))
     return seconds
-
-
-def capacitance_curve(blocks, temp_c):
-    levels, farads = interpolate_curve(blocks.capacitance, temp_c)
-    return levels, farads
 
 
 def interpolate_curve(table, temp_c):
@@ -273,6 +264,7 @@ def linear(temps, values, temp_c):
 
 
 def swing(blocks, temp_c):
+    """The trip point, threshold plus offset, and the start, the supply plus the switch's kick."""
     start = blocks.supply_v + (float(interpolate(blocks.kick, temp_c)) if blocks.kick else 0.0)
     trip = float(interpolate(blocks.threshold, temp_c)) + float(interpolate(blocks.offset, temp_c))
     return trip, start
@@ -282,7 +274,7 @@ def sense_at_trip(blocks, gate_v, temp_c):
     """Sense current and capacitance where the comparator trips."""
     trip, _ = swing(blocks, temp_c)
     current = channel_current(blocks, gate_v, temp_c) + blocks.net[temp_c]
-    farads = np.interp(trip, *capacitance_curve(blocks, temp_c))
+    farads = np.interp(trip, *interpolate_curve(blocks.capacitance, temp_c))
     return float(np.interp(trip, blocks.sense_v, current)), float(farads)
 
 

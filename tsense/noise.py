@@ -6,6 +6,8 @@ import subprocess
 import time
 from pathlib import Path
 
+from . import measure
+
 ELECTRON_CHARGE = 1.602176634e-19
 VREF = 1.2
 VREF_SOURCE_OHM = 100.0
@@ -42,21 +44,11 @@ def shot_noise_fraction(capacitance_f, swing_v):
 
 
 def read_results(text):
-    # Collect "name = value" lines
-    results = {}
-    for line in text.splitlines():
-        match = RESULT_LINE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise NoiseError(f"{name} has no number: {value!r}") from None
-        if not math.isfinite(number):
-            raise NoiseError(f"{name} is not finite: {value!r}")
-        results[name] = number
-    return results
+    # Collect "name = value" lines, whose names may hold the dots of instance paths
+    try:
+        return measure.read_figures(text, RESULT_LINE)
+    except measure.MeasureError as error:
+        raise NoiseError(str(error)) from None
 
 
 def check_log(text, temp_c):
