@@ -391,7 +391,7 @@ A testbench that sets its own temperature (for example 27 C, or 25 to 125 C) run
 * schematic divider: the trim testbench simulates the divider as a schematic, loaded by the extracted gate multiplexer, leakage device and comparator.
 * model: the Python model of the sensor's configuration, with parameters from block simulations at each corner.
 
-Every figure comes from CI run 4, the whole CI on a clean clone of commit 8ff3705, and each row names its testbench. Its transistor figures equal those of the earlier CI run 3 (commit cc71ab6), whose cells and testbenches were the same. A row without conditions is at each corner's own temperature. Transistor runs clock the controller at 100 kHz, so their counts are coarser than at 32 MHz.
+Every figure comes from CI run 4, the whole CI on a clean clone of commit 8ff3705, and each row names its testbench. Its transistor figures equal those of the earlier CI run 3 (commit cc71ab6), whose cells and testbenches were the same, and CI run 5 (commit 89670b2, the commit of this datasheet's first version) gave every figure again. A row without conditions is at each corner's own temperature. Transistor runs clock the controller at 100 kHz, so their counts are coarser than at 32 MHz.
 
 .. list-table:: Accuracy
    :header-rows: 1

@@ -133,7 +133,7 @@ The leakage device, the precharge switch, the gate multiplexer and the comparato
 * The diode loads were first split into two 0.5 um fingers each, for an ABBA pattern. In a short ngspice check outside the project, two 0.5 um devices (L = 2 um) carried 1.46 to 1.99 times the current of one 1 um device, because they fall in another model bin, which would change the gain that the cross-coupled pair is sized for. The loads keep single 1 um fingers.
 * XMTAIL was a single W = 16 um, L = 4 um device in the schematic, which the models give about four times the current of one 2/4 um unit (its comment said four units). Drawn as eight units it carried eight, and the comparator drew 1.35 uA at tt instead of 0.82 uA. The schematic now has four separate 2/4 um units, as drawn, with two shorted dummy units on each side in the row, and the extracted comparator draws 0.81 uA at tt (``startup`` bench, ``signoff sim`` on the layout of commit a296fdf).
 * With the extracted comparator the ``supply`` bench stopped at the enable edge at 1.62 V with "Timestep too small". pbias, falling during start-up, coupled 5.3 fF into nbias, which went to -0.11 V, and en_n coupled into level. The spines were reordered and each row's tracks are assigned in an order that keeps nets that move against each other apart, and the bench runs through at every corner (CI run 3).
-* The extracted comparator is slower than the schematic at the slow bias-phase slope, because its first-stage and level nodes carry 20 to 30 fF of wiring against a few fF of junction. At tt and 125 C the ``delay`` bench gives 213 ns on the schematic and 952 ns on the first extraction (bias_to_delay_ratio 2818 and 658). Reordering the tracks brought the extraction to 708 ns (ratio 885 in CI run 3, on the layout of commit a296fdf), so the row holds with a wide margin, but the plan's target of 1000 comparator delays in the bias phase is missed. The remaining delay is the time that the small second-stage current takes to lift level through its wiring, which a tighter floor of the second stage would cut.
+* The extracted comparator is slower than the schematic at the slow bias-phase slope, because its first-stage and level nodes carry 20 to 30 fF of wiring against a few fF of junction. At tt and 125 C the ``delay`` bench gives 213 ns on the schematic and 952 ns on the first extraction (bias_to_delay_ratio 2818 and 658). Reordering the tracks brought the extraction to 708 ns (ratio 885 in CI run 3, on the layout of commit a296fdf), so the row holds with a wide margin, but the design target of 1000 comparator delays in the bias phase (Leakage-ratio temperature sensor: architecture, section Budgets) is missed. The ``model`` bench puts the reading shift that the delay causes at 125 C at 0.13 to 0.18 C (CI run 4), inside the 0.2 C that the error budget gives it. The remaining delay is the time that the small second-stage current takes to lift level through its wiring, which a tighter floor of the second stage would cut.
 
 In the extraction of commit a296fdf the sense node carries 46 fF of wiring and plate-edge capacitance to vss beside the 0.98 pF capacitor, so both discharge times are about 4.7% longer than on the schematic. L cancels it. The extracted drain junctions of M1 (0.725 um2, 5.58 um) and of the precharge switch (0.493 um2, 3.98 um) equal the schematic's, so the ``leak`` bench gives the same figures on the schematic and on the extraction.
 

@@ -109,7 +109,7 @@ Records made outside CI, on the drawn cells of commit a296fdf:
 - `make crossings`: every cell's row holds at ss, -40 C, 1.62 V with low passives and at ff, 125 C, 1.62 V with either passives (table in doc/design_notes.rst).
 - `make mismatch`: 100 fixed-seed samples of the spread bench at tt and 27 C. 99 give a reading, with a mean error of -0.0004 C, a sigma of 0.49 C and a worst error of -1.29 C before trim. Sample 42 gave none, because ngspice stopped at the enable edge with "Timestep too small" (see the design notes).
 
-CI run 4 took 64 minutes on 8 cores, against the aim of 30 minutes. The sensor run at -40 C on ss with the extracted cells took 3109 s of analysis for 17.2 s of simulated time (2370 s in CI run 3), because the model bench ran three ngspice processes for each corner beside it, and the planted faults took 320 s after the spec rows. The model bench now takes a quarter of the cores, two processes on 8 cores.
+CI run 4 took 64 minutes on 8 cores, against the aim of 30 minutes. The sensor run at -40 C on ss with the extracted cells took 3109 s of analysis for 17.2 s of simulated time (2370 s in CI run 3, when no model bench or flow ran beside it), and the planted faults took 320 s after the spec rows. The model bench was then set to take a quarter of the cores, two ngspice processes on 8 cores. CI run 5, the whole `.ci/run` on a clean clone of commit 89670b2 with an empty HOME, ended with status 0 in 65 minutes 21 seconds: all five configurations SIGNOFF PASS, every figure equal to CI run 4's (spec/values.csv compared), the sensor run at -40 C 2983 s of analysis, the spec rows 3350 s and the faults 526 s. The -40 C run stays below the 60 minutes at which finding 16 of the design review asks for a cut, but the whole of CI misses its aim of 30 minutes by a factor of two.
 
 ## Use
 
