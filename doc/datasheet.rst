@@ -672,7 +672,7 @@ The analog supply current is the average of vdd and vref together from enable to
      -
      - ``cold``
 
-.. list-table:: Terms of the model at each corner's own supply (``model``, CI run 4)
+.. list-table:: Terms of the model at each corner's own supply, from block runs on the extracted cells (``model``, CI run 4)
    :header-rows: 1
    :widths: 40 16 9 9 9 7
 

@@ -146,6 +146,7 @@ The ``model`` bench simulates each block through the sign-off's header and netli
 * Ramps that began 6 mV above the threshold found the comparator already high at 125 C, because the operating point fell inside the hysteresis. Each ramp now starts 20 mV above.
 * The edge kicks vthr by a few hundred microvolts, so a crossing taken on sense minus vthr coincided with the edge itself and gave a delay of 1 ns. The threshold is read at the start of the ramp.
 * At -40 C on tt at 1.8 and 1.98 V the precharge switch's channel off-current into sense exceeds M1's current at Vgs = 0 below about 0.36 and 0.53 V, so the ground phase there never reaches the threshold and ends in under-range. The model gives such a phase an infinite time, and the under-range onset is then the next warmer temperature with a finite phase.
+* The comparator's .noise run at its trip point, with its hysteresis switch free, jumped between the two states of the latch from one DC point to the next, fell back to gmin stepping at most points and took about 80 s for one sweep. The noise deck holds the switch's control node (level_n) at vdd, the state before the trip, so the transfer curve has one value for each input, and a run takes 1.4 to 3 s. The trip point it reports is then the first stage's balance point, within 4 uV of vthr at every corner.
 * The agreement of the model with the core (0.0004 to 0.001% in L at 25, 85 and 125 C) is close because both use the same devices: the model integrates the DC currents of the extracted cells, and the core's transient is quasi-static except near the edge, which the comparator runs carry.
 
 The first second circuit fault gave the precharge switch the standard-Vt PMOS (tests/faults/precharge_standard_vt.patch). At L = 1 um its off-current at 125 C on ff stays small against M1's ground-phase current, and trim1_error at ff_hot moved only from 1.38 to 1.99 C, so the fault is not caught. It is kept as a listed miss and is not a [[fault]] entry. The fault that stands is the switch widened to 3.4 um (tests/faults/precharge_widened.patch), which gives trim1_error = -3.85 C at ff_hot and so fails the row.

@@ -4,8 +4,8 @@
 XLEAK sense gate 0 tsense_leak
 XPRE sense pre_n vdd_dut tsense_precharge
 XCMP sense vthr en cmp_out vdd_dut 0 tsense_comparator
-CW_SENSE sense 0 8f
-CLOAD_OUT cmp_out 0 30f
+CW_SENSE sense 0 8f $ the core's estimated sense wire
+CLOAD_OUT cmp_out 0 30f $ synchroniser input and route to the controller
 VDD vdd_dut 0 {supply}
 VPRE pre_n 0 {supply}
 VEN en 0 {supply}

@@ -5,12 +5,12 @@
 * parts in a thousand, so that the run needs no precharge and no core operating point.
 XDIV vref_pin en trim0 trim1 trim2 trim3 trim4 vbias vthr vdd_dut 0 tsense_divider
 XCMP sense vthr en cmp_out vdd_dut 0 tsense_comparator
-XLOAD_P load_out cmp_out vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLOAD_N load_out cmp_out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CW_SENSE sense 0 8f
-CW_VTHR vthr 0 8f
-CW_VBIAS vbias 0 6f
-CLOAD_ROUTE cmp_out 0 20f
+XLOAD_P load_out cmp_out vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the controller's synchroniser input, as in the core benches
+XLOAD_N load_out cmp_out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the synchroniser input's NMOS
+CW_SENSE sense 0 8f $ the core's estimated sense wire
+CW_VTHR vthr 0 8f $ the core's estimated vthr wire
+CW_VBIAS vbias 0 6f $ the core's estimated vbias wire
+CLOAD_ROUTE cmp_out 0 20f $ route to the controller
 
 * Supply, reference and controls, trim code 15
 VDD vdd_dut 0 {supply}

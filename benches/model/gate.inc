@@ -5,10 +5,10 @@ XDIV vref_pin en trim0 trim1 trim2 trim3 trim4 vbias vthr vdd_dut 0 tsense_divid
 XMUX gate vbias sel vdd_dut 0 tsense_gate_mux
 XLEAK sense gate 0 tsense_leak
 XCMP sense vthr en cmp_out vdd_dut 0 tsense_comparator
-CW_GATE gate 0 4f
-CW_VBIAS vbias 0 6f
-CW_VTHR vthr 0 8f
-CLOAD_OUT cmp_out 0 30f
+CW_GATE gate 0 4f $ the core's estimated gate wire
+CW_VBIAS vbias 0 6f $ the core's estimated vbias wire
+CW_VTHR vthr 0 8f $ the core's estimated vthr wire
+CLOAD_OUT cmp_out 0 30f $ synchroniser input and route to the controller
 
 * Supply, reference and sense held mid-discharge
 VDD vdd_dut 0 {supply}
