@@ -38,10 +38,17 @@ set fine_step = "$&fine_step"
 delete all
 destroy all
 stop when v(cmp_out) > 0.8
+if $?plate_watch
+  save v(cmp_out) v(pre_n) v(xcore.plate)
+end
 tran $fine_step 12
 meas tran t_release when v(pre_n) = 0.8 rise = 1
 meas tran t_edge when v(cmp_out) = 0.8 rise = 1
 let t_phase = t_edge - t_release
 set t_gnd = "$&t_phase"
+if $?plate_watch
+  let plate_lowest = minimum(v(xcore.plate))
+  set plate_low = "$&plate_lowest"
+end
 delete all
 destroy all

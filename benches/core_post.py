@@ -12,9 +12,9 @@ from tsense import measure, readout  # noqa: E402
 CLOCK_HZ = 100_000
 SYNC_LATENCY = 2
 
-# An edge counts as early only with sense this far above vthr. The comparator trips within a
-# few mV of vthr (offset and 5 mV of hysteresis), and an edge inside that window is its normal trip.
-TRIP_WINDOW_V = 0.02
+# An edge counts as early only with sense this far above the comparator's static trip point,
+# which the cold bench measures in the same run
+TRIP_MARGIN_V = 0.002
 
 # Release of pre_n in core_rig.inc
 RIG_RELEASE_S = 80e-6
@@ -39,18 +39,40 @@ def supply(figures, folder, temp_c, vdd):
     }
 
 
-def monotonic(figures, folder, temp_c, vdd):
+def sweep_points(figures, count):
     points = []
     for name in figures:
-        match = re.fullmatch(r"t_bias_s_(\d+)", name)
+        match = re.fullmatch(r"t_bias_s_(-?\d+)", name)
         if match:
             celsius = int(match[1])
             points.append((celsius, measure.log_ratio(figures[name], measure.need(figures, f"t_gnd_s_{celsius}"))))
-    if len(points) < 21:
-        raise measure.MeasureError(f"the bench printed {len(points)} temperatures, not 21")
+    if len(points) != count:
+        raise measure.MeasureError(f"the bench printed {len(points)} temperatures, not {count}")
+    return points
+
+
+def monotonic(figures, folder, temp_c, vdd):
+    points = sweep_points(figures, 21)
     results = {f"log_ratio_{celsius}": value for celsius, value in sorted(points)}
     results["min_drop"] = measure.min_drop(points)
     return results
+
+
+def monotonic_cold(figures, folder, temp_c, vdd):
+    points = sweep_points(figures, 14)
+    results = {f"log_ratio_{celsius}": value for celsius, value in sorted(points)}
+    results["min_drop"] = measure.min_drop(points)
+    return results
+
+
+def ranges(figures, folder, temp_c, vdd):
+    normal = measure.log_ratio(measure.need(figures, "t_bias_normal_s"), measure.need(figures, "t_gnd_normal_s"))
+    cold = measure.log_ratio(measure.need(figures, "t_bias_cold_s"), measure.need(figures, "t_gnd_cold_s"))
+    return {
+        "log_ratio_normal": normal,
+        "log_ratio_cold": cold,
+        "difference_c": readout.reading_c(cold) - readout.reading_c(normal),
+    }
 
 
 def cold(figures, folder, temp_c, vdd):
@@ -58,18 +80,23 @@ def cold(figures, folder, temp_c, vdd):
     if times[-1] < 10.0:
         raise measure.MeasureError(f"the discharge ran {times[-1]} s, not 10 s")
     return {
-        "early_edges": measure.early_edges(times, output, sense, threshold, vdd, TRIP_WINDOW_V),
+        "early_edges": measure.early_edges(times, output, sense, threshold, vdd,
+                                           measure.need(figures, "trip_offset_v") + TRIP_MARGIN_V),
         "bias_end_s": measure.first_rise(times, output, vdd, RIG_RELEASE_S) - RIG_RELEASE_S,
     }
 
 
 def sensor(figures, folder, temp_c, vdd):
-    results = measure.sensor_figures(figures, temp_c, CLOCK_HZ, SYNC_LATENCY)
+    named = measure.name_phases(figures)
+    results = measure.sensor_figures(named, temp_c, CLOCK_HZ, SYNC_LATENCY)
+    if "t_probe_ms" in named:
+        results["t_probe_ms"] = named["t_probe_ms"]
     results["analog_ua"] = measure.need(figures, "analog_ua")
     return results
 
 
-MODES = {"sensor": sensor, "spread": spread, "supply": supply, "monotonic": monotonic, "cold": cold}
+MODES = {"sensor": sensor, "spread": spread, "supply": supply, "monotonic": monotonic, "cold": cold,
+         "monotonic_cold": monotonic_cold, "ranges": ranges}
 
 
 def main(argv):

@@ -1,15 +1,44 @@
 * Leakage device
-.subckt tsense_leak sense gate vss
+.subckt tsense_leak sense gate plate wide vss
 
 * M1, two fingers on one drain
-* 2 x 2.5/1 um: 29 pA at Vgs = 0 on ss at 85 C keeps the conversion near 57 ms, and 0.52 nA on ff at 125 C keeps t_bias near 0.3 ms
-* L = 1 um: the log-ratio at 125 C moves by only +-0.6% from ss to ff, against +-2% at the 0.42 um width or 0.15 um length
+* L = 0.5 um: 1.4 times the channel current of L = 1 um at Vgs = 0 and 125 C for the same drain,
+* so each junction on sense carries 1.4 times less of it; shorter lengths fall in unlike model bins
 * shared drain: halves the n+ junction on sense (0.725 um2), the leakage that does not follow Vgs
-XM1A sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ 2.5/1 um finger: sets t_gnd near 57 ms on ss at 85 C and t_bias near 0.3 ms on ff at 125 C
-XM1B sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ second finger on the shared drain, halving the n+ junction on sense
+XM1A sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ 2.5/0.5 um finger: with Cs, sets t_gnd near 55 ms on ss at 85 C and t_bias near 0.37 ms on ff at 125 C
+XM1B sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ second finger on the shared drain, halving the n+ junction on sense
+
+* Cold-range width
+* The same finger as M1, so the slope factor and the log-ratio are those of M1. Their drains sit on
+* their own node, joined to sense only in the cold range, so their junctions stay off sense at 125 C.
+XM2_0 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_1 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_2 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_3 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_4 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_5 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_6 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_7 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_8 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_9 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_10 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_11 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_12 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_13 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_14 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_15 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_16 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_17 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_18 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_19 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_20 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_21 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_22 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XM2_23 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
 
 * Sense capacitor
-* 22 x 22 um, 0.98 pF: sets the discharge times with M1 above; MIM for its low leakage and voltage coefficient
-XCS sense vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 $ 0.98 pF, sets the discharge times with M1
+* 26.5 x 26.5 um, 1.42 pF: grown with M1's current to keep the discharge times; MIM for its low leakage
+* The bottom plate is switched: held at vss in the normal range, and riding with sense in the cold range.
+XCS sense plate sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5 MF=1 $ 1.42 pF, sets the discharge times with M1
 
 .ends

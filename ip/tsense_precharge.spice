@@ -1,10 +1,11 @@
 * Precharge switch
 .subckt tsense_precharge sense pre_n vdd
 
-* Its p+ drain junction leaks into sense and cancels M1's n+ drain junction, which leaks out.
-* In this kit the p+ junction leaks about 7 pA/um of perimeter at 125 C and almost nothing per area, while
-* M1's n+ drain leaks about 17 pA/um2 of area, so the two are matched in current (W = 1.7 um), not in geometry.
-* hvt, L = 1 um: channel off-current below 0.02 pA at 125 C; still precharges 1 pF in well under 1 us
-XMP sense pre_n vdd vdd sky130_fd_pr__pfet_01v8_hvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ W = 1.7 um matches its p+ drain leakage to M1 n+ drain leakage; hvt and L = 1 um for a low off-current
+* Its p+ drain junction leaks into sense against M1's n+ drain and the width switch's n+ drain, which
+* leak out, less the width switch's own p+ drain. In this kit the p+ junction leaks mostly per um of
+* perimeter and the n+ one per um2 of area, so the two are matched in current, not in geometry.
+* hvt, L = 2 um: at -40 C, where the cold range's ground phase carries only tens of fA, this bin leaks
+* two to three times less than L = 1 um with its gate at vdd
+XMP sense pre_n vdd vdd sky130_fd_pr__pfet_01v8_hvt W=1.26 L=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ W = 1.26 um matches the junction currents on sense at 125 C; hvt and L = 2 um for a low off-current at -40 C
 
 .ends

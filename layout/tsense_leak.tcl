@@ -1,59 +1,106 @@
 # Leakage device
 load tsense_leak
+snap internal
 
-# Place the sense capacitor, 22 x 22 um
-box 0um 6um 0um 6um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcs w 22 l 22
+# Set the sizes (um)
+set finger_w 2.5
+set finger_l 0.5
+set cold_fingers 24
+set cap_w 26.5
+set cap_l 26.5
 
-# Place M1, two 2.5/1 um fingers on one drain
-box 9um 0um 9um 0um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm1 w 2.5 l 1 nf 2
+# Convert um to internal units (5 nm)
+proc grid {value} {
+    return [expr {round($value * 200)}]
+}
 
-# Tie both sources to the guard ring
-box 9.08um 1.285um 9.56um 2.785um
-paint locali
-box 12.16um 1.285um 12.64um 2.785um
-paint locali
+# Paint a rectangle given in um
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
 
-# Join the two gates at top and bottom
-box 9.735um 3.445um 11.985um 3.675um
-paint metal1
-box 9.735um 0.395um 11.985um 0.625um
-paint metal1
+# Label a port on a rectangle given in um
+proc pin {name layer index x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make $index
+}
 
-# Lift the drain to metal4
-box 10.66um 1.735um 11.06um 2.335um
-paint metal1
-box 10.66um 1.835um 11.06um 2.235um
-paint via1
-paint via2
-paint via3
-box 10.61um 1.735um 11.11um 2.335um
-paint metal3
+# Lay out the finger row
+# M1 is the pair of fingers on the middle drain, with the cold-range fingers on both sides in the
+# same diffusion, so every finger sees the same surroundings. Sources are the even diffusions.
+set fingers [expr {$cold_fingers + 2}]
+set pitch [expr {$finger_l + 0.29}]
+set sense_index [expr {2 * ($cold_fingers / 4) + 1}]
+set last_drain [expr {$fingers % 2 ? $fingers : $fingers - 1}]
+set row_top [expr {$finger_w + 1.26}]
+set diff_bottom 0.785
+set diff_top [expr {$diff_bottom + $finger_w}]
+
+# Centre M1's drain under the top plate
+# The capacitor must stand 1.2 um clear of the metal3 on M1's drain (capm.2b, capm.11).
+set lift_y [expr {$diff_top - 0.55}]
+set cap_x 0
+set cap_y [expr {max($row_top + 0.4, $lift_y + 0.3 + 1.2)}]
+set sense_x [expr {$cap_x + 0.2 + $cap_w / 2.0}]
+set row_x [expr {$sense_x - 0.57 - $sense_index * $pitch}]
+
+# Locate a diffusion's centre by its index
+proc stripe {index} {
+    return [expr {$::row_x + 0.57 + $index * $::pitch}]
+}
+
+# Place the fingers, gates contacted along the bottom only
+box [grid $row_x] 0 [grid $row_x] 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm w $finger_w l $finger_l nf $fingers topc 0
+
+# Join the gates
+set gate_left [expr {$row_x + 0.735}]
+set gate_right [expr {$row_x + 0.695 + $finger_l + ($fingers - 1) * $pitch}]
+rect metal1 $gate_left 0.395 $gate_right 0.625
+
+# Tie every source to the top of the guard ring
+for {set index 0} {$index <= $fingers} {incr index 2} {
+    set x [stripe $index]
+    rect locali [expr {$x - 0.085}] [expr {$diff_top - 0.1}] [expr {$x + 0.085}] $row_top
+}
+
+# Join the cold-range drains on metal2
+set wide_y [expr {$diff_bottom + 0.4}]
+for {set index 1} {$index <= $last_drain} {incr index 2} {
+    if {$index == $sense_index} continue
+    set x [stripe $index]
+    rect metal1 [expr {$x - 0.13}] [expr {$wide_y - 0.16}] [expr {$x + 0.13}] [expr {$wide_y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$wide_y - 0.13}] [expr {$x + 0.13}] [expr {$wide_y + 0.13}]
+}
+set wide_left [expr {[stripe 1] - 0.16}]
+set wide_right [expr {[stripe $last_drain] + 0.16}]
+rect metal2 $wide_left [expr {$wide_y - 0.15}] $wide_right [expr {$wide_y + 0.15}]
+
+# Lift M1's drain to metal4
+rect metal1 [expr {$sense_x - 0.2}] [expr {$lift_y - 0.3}] [expr {$sense_x + 0.2}] [expr {$lift_y + 0.3}]
+foreach layer {via1 via2 via3} {
+    rect $layer [expr {$sense_x - 0.2}] [expr {$lift_y - 0.2}] [expr {$sense_x + 0.2}] [expr {$lift_y + 0.2}]
+}
+rect metal3 [expr {$sense_x - 0.25}] [expr {$lift_y - 0.3}] [expr {$sense_x + 0.25}] [expr {$lift_y + 0.3}]
 
 # Run sense on metal4 into the top plate
-box 10.56um 1.735um 11.16um 6.8um
-paint metal4
+rect metal4 [expr {$sense_x - 0.3}] [expr {$lift_y - 0.3}] [expr {$sense_x + 0.3}] [expr {$cap_y + 1.0}]
 
-# Bring the bottom plate down to the source and ring
-box 12.035um 1.635um 13.46um 2.435um
-paint metal1
-box 12.86um 1.785um 13.36um 2.285um
-paint via1
-paint via2
-box 12.76um 1.685um 13.46um 6.2um
-paint metal3
+# Place the sense capacitor above the row
+box [grid $cap_x] [grid $cap_y] [grid $cap_x] [grid $cap_y]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcs w $cap_w l $cap_l
 
-# Label the ports
-box 10.56um 4.6um 11.16um 5.2um
-label sense c metal4
-port make 1
-box 9.735um 3.445um 11.985um 3.675um
-label gate c metal1
-port make 2
-box 12.035um 1.635um 12.6um 2.435um
-label vss c metal1
-port make 3
+# Label the ports in the schematic's order
+pin sense metal4 1 [expr {$sense_x - 0.3}] $row_top [expr {$sense_x + 0.3}] $cap_y
+pin gate metal1 2 $gate_left 0.395 [expr {$gate_left + 1.0}] 0.625
+set plate_x [expr {$cap_x + $cap_w + 0.5}]
+pin plate metal3 3 $plate_x [expr {$cap_y + 1.0}] [expr {$plate_x + 0.5}] [expr {$cap_y + 2.0}]
+pin wide metal2 4 $wide_left [expr {$wide_y - 0.15}] [expr {$wide_left + 1.0}] [expr {$wide_y + 0.15}]
+set x [stripe 0]
+pin vss metal1 5 [expr {$x - 0.115}] [expr {$diff_bottom + 0.8}] [expr {$x + 0.115}] [expr {$diff_bottom + 1.4}]
 
+# Write the cell
 gds write ../tsense_leak.gds
 quit -noprompt

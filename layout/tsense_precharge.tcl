@@ -1,27 +1,45 @@
 # Precharge switch
 load tsense_precharge
+snap internal
 
-# Place the hvt PMOS, 1.7/1 um, in its guarded n-well
-box 0um 0um 0um 0um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_hvt xmp w 1.7 l 1 nf 1
+# Set the size (um)
+set switch_w 1.26
+set switch_l 2
+
+# Convert um to internal units (5 nm)
+proc grid {value} {
+    return [expr {round($value * 200)}]
+}
+
+# Paint a rectangle given in um
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# Label a port on a rectangle given in um
+proc pin {name layer index x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make $index
+}
+
+# Place the hvt PMOS in its guarded n-well
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_hvt xmp w $switch_w l $switch_l nf 1
 
 # Tie the source to the well ring
-box 0.07um 1.18um 0.6um 2.18um
-paint locali
+set diff_bottom 0.83
+set diff_top [expr {$diff_bottom + $switch_w}]
+rect locali 0.07 $diff_bottom 0.6 $diff_top
 
-# Label the ports
-box 1.745um 0.83um 1.975um 2.53um
-paint metal1
-label sense c metal1
-port make 1
-box 0.735um 2.735um 1.695um 2.965um
-paint metal1
-label pre_n c metal1
-port make 2
-box 0.455um 0.83um 0.685um 2.53um
-paint metal1
-label vdd c metal1
-port make 3
+# Label the ports in the schematic's order
+set drain_x [expr {$switch_l + 0.745}]
+set gate_y [expr {$diff_top + 0.205}]
+pin sense metal1 1 $drain_x $diff_bottom [expr {$drain_x + 0.23}] $diff_top
+pin pre_n metal1 2 0.735 $gate_y [expr {$switch_l + 0.695}] [expr {$gate_y + 0.23}]
+pin vdd metal1 3 0.455 $diff_bottom 0.685 $diff_top
 
+# Write the cell
 gds write ../tsense_precharge.gds
 quit -noprompt

@@ -6,12 +6,16 @@ module tsense_ctrl #(
     parameter int CLOCK_HZ = 32_000_000,
     // Tests lower TIMEOUT_CYCLES to reach the 10 s paths at 32 MHz in a short run.
     // The product keeps the default of 10 s.
-    parameter longint TIMEOUT_CYCLES = 10 * longint'(CLOCK_HZ)
+    parameter longint TIMEOUT_CYCLES = 10 * longint'(CLOCK_HZ),
+    // A cold-range bias phase shorter than this reads as a warm die in auto
+    // range and as a fault in the forced cold range
+    parameter longint PROBE_NS = 500_000
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic        cmp_out,
+    input  logic [1:0]  range_mode,
     output logic        en,
     output logic        pre_n,
     output logic        sel_bias,
@@ -19,6 +23,8 @@ module tsense_ctrl #(
     output logic        done,
     output logic        fault,
     output logic        under_range,
+    output logic        range,
+    output logic        range_cold,
     output logic [11:0] t_bias_mantissa,
     output logic [4:0]  t_bias_exponent,
     output logic [11:0] t_gnd_mantissa,
@@ -35,7 +41,11 @@ module tsense_ctrl #(
   localparam longint SETTLE_CYCLES = (64 * CLOCK + 999_999) / 1_000_000 + 3;
   localparam longint RECHARGE_MIN = (8 * CLOCK + 999_999) / 1_000_000;
   localparam longint RECHARGE_CYCLES = RECHARGE_MIN > 4 ? RECHARGE_MIN : 4;
-  localparam longint COUNT_MAX = TIMEOUT_CYCLES > SETTLE_CYCLES ? TIMEOUT_CYCLES : SETTLE_CYCLES;
+  localparam longint PROBE_MIN = (PROBE_NS * CLOCK + 999_999_999) / 1_000_000_000;
+  localparam longint PROBE_FLOOR = longint'(SYNC_LATENCY) + 2;
+  localparam longint PROBE_CYCLES = PROBE_MIN > PROBE_FLOOR ? PROBE_MIN : PROBE_FLOOR;
+  localparam longint LIMIT_MAX = TIMEOUT_CYCLES > SETTLE_CYCLES ? TIMEOUT_CYCLES : SETTLE_CYCLES;
+  localparam longint COUNT_MAX = LIMIT_MAX > PROBE_CYCLES ? LIMIT_MAX : PROBE_CYCLES;
   localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
 
   // Step lengths at counter width
@@ -43,6 +53,7 @@ module tsense_ctrl #(
   localparam logic [COUNT_BITS-1:0] RECHARGE_END = RECHARGE_CYCLES[COUNT_BITS-1:0];
   localparam logic [COUNT_BITS-1:0] TIMEOUT_END = TIMEOUT_CYCLES[COUNT_BITS-1:0];
   localparam logic [COUNT_BITS-1:0] LATENCY_END = SYNC_LATENCY[COUNT_BITS-1:0];
+  localparam logic [COUNT_BITS-1:0] PROBE_END = PROBE_CYCLES[COUNT_BITS-1:0];
 
   typedef enum logic [2:0] {
     IDLE,
@@ -56,11 +67,16 @@ module tsense_ctrl #(
   state_t state, state_next;
   logic [COUNT_BITS-1:0] cycles, cycles_next;
   logic fault_next, under_range_next;
+  logic range_next, pre_n_next, en_next;
+  logic probe, probe_next;
+  logic rebias, rebias_next;
+  logic [COUNT_BITS-1:0] bias_cycles;
   logic reset_meta_n, reset_sync_n;
   logic cmp_meta, cmp_sync;
   logic [2:0] start_sync;
   logic start_rise;
-  logic edge_early, timed_out;
+  logic edge_early, timed_out, bias_short;
+  logic ratio_low, ratio_high;
 
   // Advance a float count by one cycle
   function automatic logic [16:0] float_step(input logic [11:0] mantissa,
@@ -111,18 +127,34 @@ module tsense_ctrl #(
   // pre_n was still low, so it is stale and cannot be a discharge.
   assign edge_early = cycles_next <= LATENCY_END;
 
+  assign bias_short = cycles_next < PROBE_END;
+
+  // Bound t_gnd / t_bias to 4 .. 128 on the raw counts. Phases that end
+  // together, as with a missing reference, fall below it.
+  assign ratio_low  = {7'b0, cycles_next} < {5'b0, bias_cycles, 2'b0};
+  assign ratio_high = {7'b0, cycles_next} > {bias_cycles, 7'b0};
+
   // Choose the next step. Settle and Recharge wait for the comparator to fall,
   // and one held high for TIMEOUT_CYCLES ends the conversion with fault set.
   always_comb begin
     state_next = state;
     fault_next = fault;
     under_range_next = under_range;
+    range_next = range;
+    probe_next = probe;
+    rebias_next = rebias;
     case (state)
       IDLE, DONE: begin
         if (start_rise) begin
           state_next = SETTLE;
           fault_next = 1'b0;
           under_range_next = 1'b0;
+
+          // Take the range mode without a synchroniser. It must settle with start,
+          // which reaches start_rise two cycles later. The reserved 2'b11 runs as auto.
+          range_next = range_mode != 2'b01;
+          probe_next = range_mode == 2'b00 || range_mode == 2'b11;
+          rebias_next = 1'b0;
         end
       end
       SETTLE: begin
@@ -135,7 +167,17 @@ module tsense_ctrl #(
       end
       BIAS: begin
         if (cmp_sync) begin
+          probe_next = 1'b0;
           if (edge_early) begin
+            state_next = DONE;
+            fault_next = 1'b1;
+          end else if (probe && bias_short) begin
+            state_next = RECHARGE;
+            range_next = 1'b0;
+            rebias_next = 1'b1;
+          end else if (range && bias_short) begin
+            // A hot die in the forced cold range ends the bias phase within a
+            // few comparator delays, and that count gives a plausible ratio.
             state_next = DONE;
             fault_next = 1'b1;
           end else begin
@@ -152,6 +194,8 @@ module tsense_ctrl #(
       RECHARGE: begin
         if (cycles_next >= RECHARGE_END && !cmp_sync) begin
           state_next = GROUND;
+          if (rebias) state_next = BIAS;
+          rebias_next = 1'b0;
         end else if (timed_out) begin
           state_next = DONE;
           fault_next = 1'b1;
@@ -160,7 +204,7 @@ module tsense_ctrl #(
       GROUND: begin
         if (cmp_sync) begin
           state_next = DONE;
-          fault_next = edge_early;
+          fault_next = edge_early || ratio_low || ratio_high;
         end else if (timed_out) begin
           state_next = DONE;
           under_range_next = 1'b1;
@@ -170,6 +214,9 @@ module tsense_ctrl #(
     endcase
   end
 
+  assign en_next = state_next != IDLE && state_next != DONE;
+  assign pre_n_next = state_next == BIAS || state_next == GROUND;
+
   // Register step, flags and outputs
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
@@ -177,6 +224,9 @@ module tsense_ctrl #(
       cycles      <= '0;
       fault       <= 1'b0;
       under_range <= 1'b0;
+      range       <= 1'b0;
+      probe       <= 1'b0;
+      rebias      <= 1'b0;
       en          <= 1'b0;
       pre_n       <= 1'b0;
       sel_bias    <= 1'b0;
@@ -188,11 +238,25 @@ module tsense_ctrl #(
                      ? '0 : cycles_next;
       fault       <= fault_next;
       under_range <= under_range_next;
-      en          <= state_next != IDLE && state_next != DONE;
-      pre_n       <= state_next == BIAS || state_next == GROUND;
-      sel_bias    <= state_next == SETTLE || state_next == BIAS;
-      busy        <= state_next != IDLE && state_next != DONE;
+      range       <= range_next;
+      probe       <= probe_next;
+      rebias      <= rebias_next;
+      en          <= en_next;
+      pre_n       <= pre_n_next;
+      sel_bias    <= state_next == SETTLE || state_next == BIAS ||
+                     (state_next == RECHARGE && rebias_next);
+      busy        <= en_next;
       done        <= state_next == DONE;
+    end
+  end
+
+  // Switch the range plate only while both precharge switches hold it, so
+  // range_cold lags a phase that ends into Done by one cycle.
+  always_ff @(posedge clk or negedge reset_sync_n) begin
+    if (!reset_sync_n) begin
+      range_cold <= 1'b0;
+    end else if (!pre_n && !pre_n_next) begin
+      range_cold <= range_next && en_next;
     end
   end
 
@@ -204,12 +268,23 @@ module tsense_ctrl #(
     end else if (state_next == SETTLE && state != SETTLE) begin
       {t_bias_exponent, t_bias_mantissa} <= '0;
       {t_gnd_exponent, t_gnd_mantissa}   <= '0;
+    end else if (state_next == BIAS && state != BIAS) begin
+      {t_bias_exponent, t_bias_mantissa} <= '0;
     end else if (state == BIAS) begin
       {t_bias_exponent, t_bias_mantissa} <=
           float_step(t_bias_mantissa, t_bias_exponent, cycles_next);
     end else if (state == GROUND) begin
       {t_gnd_exponent, t_gnd_mantissa} <=
           float_step(t_gnd_mantissa, t_gnd_exponent, cycles_next);
+    end
+  end
+
+  // Keep the raw bias count for the ratio bound
+  always_ff @(posedge clk or negedge reset_sync_n) begin
+    if (!reset_sync_n) begin
+      bias_cycles <= '0;
+    end else if (state == BIAS && cmp_sync) begin
+      bias_cycles <= cycles_next;
     end
   end
 

@@ -5,10 +5,10 @@
 // The vlnggen flow of Verilator reorders ports, so the controller is reached through one
 // input vector and a fixed set of output vectors. ngspice's Icarus shim
 // passes at most 32 bits of each port, and a wider port stalls the run, so
-// the 41 outputs are split over three vectors. A d_cosim instance lists the
+// the 43 outputs are split over three vectors. A d_cosim instance lists the
 // ports in declaration order and each vector most significant bit first:
-//   a1 [cmp_out start rst_n clk]
-//   + [under_range fault done busy sel_bias pre_n en
+//   a1 [range_mode1 range_mode0 cmp_out start rst_n clk]
+//   + [range_cold range under_range fault done busy sel_bias pre_n en
 //   +  tbe4 .. tbe0 tbm11 .. tbm0 tge4 .. tge0 tgm11 .. tgm0] ctrl
 //
 // | Vector       | Bits  | Signal          |
@@ -17,6 +17,7 @@
 // | inputs       | 1     | rst_n           |
 // | inputs       | 2     | start           |
 // | inputs       | 3     | cmp_out         |
+// | inputs       | 5:4   | range_mode      |
 // | status       | 0     | en              |
 // | status       | 1     | pre_n           |
 // | status       | 2     | sel_bias        |
@@ -24,6 +25,8 @@
 // | status       | 4     | done            |
 // | status       | 5     | fault           |
 // | status       | 6     | under_range     |
+// | status       | 7     | range           |
+// | status       | 8     | range_cold      |
 // | bias_count   | 11:0  | t_bias_mantissa |
 // | bias_count   | 16:12 | t_bias_exponent |
 // | ground_count | 11:0  | t_gnd_mantissa  |
@@ -32,8 +35,8 @@
 module tsense_ctrl_cosim #(
     parameter int CLOCK_HZ = 100_000
 ) (
-    input  wire [3:0]  inputs,
-    output wire [6:0]  status,
+    input  wire [5:0]  inputs,
+    output wire [8:0]  status,
     output wire [16:0] bias_count,
     output wire [16:0] ground_count
 );
@@ -48,6 +51,7 @@ module tsense_ctrl_cosim #(
       .rst_n          (inputs[1]),
       .start          (inputs[2]),
       .cmp_out        (inputs[3]),
+      .range_mode     (inputs[5:4]),
       .en             (status[0]),
       .pre_n          (status[1]),
       .sel_bias       (status[2]),
@@ -55,6 +59,8 @@ module tsense_ctrl_cosim #(
       .done           (status[4]),
       .fault          (status[5]),
       .under_range    (status[6]),
+      .range          (status[7]),
+      .range_cold     (status[8]),
       .t_bias_mantissa(bias_running[11:0]),
       .t_bias_exponent(bias_running[16:12]),
       .t_gnd_mantissa (ground_running[11:0]),
@@ -69,7 +75,7 @@ module tsense_ctrl_cosim #(
 
   // Report the clock and the latency in the simulator log
   initial
-    $display("tsense_ctrl_cosim: CLOCK_HZ = %0d, SYNC_LATENCY = %0d cycles",
-             CLOCK_HZ, controller.SYNC_LATENCY);
+    $display("tsense_ctrl_cosim: CLOCK_HZ = %0d, SYNC_LATENCY = %0d cycles, PROBE_CYCLES = %0d",
+             CLOCK_HZ, controller.SYNC_LATENCY, controller.PROBE_CYCLES);
 
 endmodule

@@ -13,23 +13,30 @@ ROOT = Path(__file__).resolve().parent.parent
 CURVE = ROOT / "tsense" / "readout_curve.json"
 KELVIN = 273.15
 TERMS = 3
-POST_LOG = "build/signoff/tsense.sim.monotonic/spec/monotonic/tt/post.log"
+
+# The normal range from 25 to 125 C and the cold range from -40 to 20 C, where each serves
+BENCHES = (("monotonic", 21, 25), ("monotonic_cold", 14, -40))
+COLD_TOP_C = 20
 
 
-def run_bench():
-    # Run the core from 25 to 125 C at the typical corner
-    print("fit_readout: running the monotonic bench at tt", file=sys.stderr)
-    result = subprocess.run(["signoff", "sim", "signoff/tsense.toml", "monotonic", "--corner", "tt"],
+def run_bench(bench):
+    # Run one sweep of the core at the typical corner and say which view it simulated
+    print(f"fit_readout: running the {bench} bench at tt", file=sys.stderr)
+    out = ROOT / "build" / "fit" / bench
+    result = subprocess.run(["signoff", "sim", "signoff/tsense.toml", bench, "--corner", "tt", "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True, check=False)
     if result.returncode != 0:
         sys.exit(f"fit_readout: the bench failed:\n{result.stdout}{result.stderr}")
-    return (ROOT / POST_LOG).read_text()
+    view = re.search(r"^Not a sign-off\. (.*?); runs in", result.stdout, re.MULTILINE)
+    if not view:
+        sys.exit(f"fit_readout: the {bench} bench did not say which view it simulated")
+    return (out / "spec" / bench / "tt" / "post.log").read_text(), view.group(1)
 
 
-def points_from(text):
-    points = sorted((int(celsius), float(value)) for celsius, value in re.findall(r"log_ratio_(\d+)\s*=\s*([-+0-9.eE]+)", text))
-    if len(points) != 21:
-        sys.exit(f"fit_readout: found {len(points)} temperatures, not 21")
+def points_from(text, count, lowest):
+    points = sorted((int(celsius), float(value)) for celsius, value in re.findall(r"log_ratio_(-?\d+)\s*=\s*([-+0-9.eE]+)", text))
+    if len(points) != count or points[0][0] != lowest:
+        sys.exit(f"fit_readout: found {len(points)} temperatures from {points[0][0] if points else None} C, not {count} from {lowest} C")
     return points
 
 
@@ -45,14 +52,23 @@ def fit(points, terms=TERMS):
 
 def main():
     parser = argparse.ArgumentParser(description="Fit the readout curve to the typical corner")
-    parser.add_argument("--log", help="a saved post.log of the monotonic bench at tt, in place of a new run")
-    arguments = parser.parse_args()
-    text = Path(arguments.log).read_text() if arguments.log else run_bench()
-    points = points_from(text)
+    parser.parse_args()
+    points, views = [], []
+    for bench, count, lowest in BENCHES:
+        text, view = run_bench(bench)
+        found = points_from(text, count, lowest)
+        if bench == "monotonic_cold":
+            found = [(celsius, value) for celsius, value in found if celsius <= COLD_TOP_C]
+        points += found
+        views.append(f"{bench}: {view}")
     coefficients, residual = fit(points)
     print(f"fit_readout: {len(points)} points, largest residual {residual:.3f} K", file=sys.stderr)
+    for view in views:
+        print(f"fit_readout: view of {view}", file=sys.stderr)
     CURVE.write_text(json.dumps({
-        "generator": "scripts/fit_readout.py from the monotonic bench at the tt corner; generated, do not edit",
+        "generator": "scripts/fit_readout.py from the monotonic bench (normal range, 25 to 125 C) and the "
+                     "monotonic_cold bench (cold range, -40 to 20 C) at the tt corner; generated, do not edit",
+        "view": "; ".join(views),
         "form": "T_K = sum(c_k / L**k)",
         "coefficients": coefficients,
         "fit_points": [[celsius, log_ratio] for celsius, log_ratio in points],

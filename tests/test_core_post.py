@@ -59,7 +59,43 @@ def test_cold_counts_early_edges(tmp_path, monkeypatch, capsys):
     rows = [f"{t} {out} {t} {sense} {t} 0.4" for t, out, sense in
             ((0, 0, 1.8), (5, 1.8, 1.0), (6, 0, 1.0), (10.0001, 1.8, 0.3))]
     (tmp_path / "cold_waves.txt").write_text("\n".join(rows) + "\n")
-    assert run(tmp_path, monkeypatch, "cold", "sense_end_v = 0.3\n", temp="-40") == 0
+    assert run(tmp_path, monkeypatch, "cold", "sense_end_v = 0.3\ntrip_offset_v = 0.0003\n", temp="-40") == 0
     assert "early_edges = 1" in capsys.readouterr().out
+    assert run(tmp_path, monkeypatch, "cold", "sense_end_v = 0.3\n", temp="-40") == 1
     (tmp_path / "cold_waves.txt").write_text("0 0 0 1.8 0 0.4\n1 0 1 1.8 1 0.4\n")
-    assert run(tmp_path, monkeypatch, "cold", "sense_end_v = 1.8\n", temp="-40") == 1
+    assert run(tmp_path, monkeypatch, "cold", "sense_end_v = 1.8\ntrip_offset_v = 0\n", temp="-40") == 1
+
+
+def test_cold_window_follows_the_trip_point(tmp_path, monkeypatch, capsys):
+    # An edge 5 mV above vthr is early against a trip point at vthr, and normal against one 4 mV above it
+    rows = [f"{t} {out} {t} {sense} {t} 0.4" for t, out, sense in
+            ((0, 0, 1.8), (5, 1.8, 0.405), (6, 0, 0.405), (10.0001, 0, 0.3))]
+    (tmp_path / "cold_waves.txt").write_text("\n".join(rows) + "\n")
+    assert run(tmp_path, monkeypatch, "cold", "trip_offset_v = 0\n", temp="-40") == 0
+    assert "early_edges = 1" in capsys.readouterr().out
+    assert run(tmp_path, monkeypatch, "cold", "trip_offset_v = 0.004\n", temp="-40") == 0
+    assert "early_edges = 0" in capsys.readouterr().out
+
+
+def test_monotonic_cold_takes_negative_temperatures(tmp_path, monkeypatch, capsys):
+    lines = []
+    for index, celsius in enumerate(range(-40, 30, 5)):
+        lines.append(f"t_bias_s_{celsius} = 0.01")
+        lines.append(f"t_gnd_s_{celsius} = {0.01 * math.exp(4.0 - 0.05 * index + (0.07 if celsius == 0 else 0))}")
+    assert run(tmp_path, monkeypatch, "monotonic_cold", "\n".join(lines)) == 0
+    printed = capsys.readouterr().out
+    assert "min_drop = -0.02" in printed
+    assert "log_ratio_-40 = 4" in printed
+    assert run(tmp_path, monkeypatch, "monotonic_cold", "\n".join(lines[2:])) == 1
+
+
+def test_ranges_difference_sign(tmp_path, monkeypatch, capsys):
+    # A larger log-ratio in the cold range reads colder there, so the difference is negative
+    log = "t_bias_normal_s = 0.05\nt_gnd_normal_s = 0.8\nt_bias_cold_s = 0.0002\nt_gnd_cold_s = 0.0033\n"
+    assert run(tmp_path, monkeypatch, "ranges", log, temp="20") == 0
+    difference = float(capsys.readouterr().out.split("difference_c = ")[1].split()[0])
+    assert difference < -0.5
+    swapped = "t_bias_normal_s = 0.0002\nt_gnd_normal_s = 0.0033\nt_bias_cold_s = 0.05\nt_gnd_cold_s = 0.8\n"
+    assert run(tmp_path, monkeypatch, "ranges", swapped, temp="20") == 0
+    assert float(capsys.readouterr().out.split("difference_c = ")[1].split()[0]) == pytest.approx(-difference)
+    assert run(tmp_path, monkeypatch, "ranges", "t_bias_normal_s = 0.05\nt_gnd_normal_s = 0.8\n", temp="20") == 1

@@ -139,3 +139,43 @@ def test_sensor_needs_its_figures():
     del broken["bias_mantissa"]
     with pytest.raises(measure.MeasureError):
         measure.sensor_figures(broken, 27.0, 100_000, 2)
+
+
+def steps(*pairs, mode=0, cold=0):
+    # Releases and edges of one conversion, numbered as the sensor bench prints them
+    figures = {"range_mode": mode, "range_flag": cold}
+    for step in (1, 2, 3):
+        release, edge = pairs[step - 1] if step <= len(pairs) else (-1, -1)
+        figures[f"t_release_{step}_s"] = release
+        figures[f"t_edge_{step}_s"] = edge
+    return figures
+
+
+def test_warm_probe_takes_the_second_and_third_phases():
+    named = measure.name_phases(steps((1e-4, 1.5e-4), (2e-4, 0.03), (0.031, 0.6)))
+    assert named["t_bias_release_s"] == 2e-4 and named["t_bias_edge_s"] == 0.03
+    assert named["t_ground_release_s"] == 0.031 and named["t_ground_edge_s"] == 0.6
+    assert named["t_probe_ms"] == pytest.approx(0.05)
+
+
+def test_cold_and_forced_ranges_take_the_first_two_phases():
+    for mode, cold in ((0, 1), (3, 1), (1, 0), (2, 1)):
+        named = measure.name_phases(steps((1e-4, 0.03), (0.031, 0.6), mode=mode, cold=cold))
+        assert named["t_bias_edge_s"] == 0.03 and named["t_ground_edge_s"] == 0.6
+        assert "t_probe_ms" not in named
+
+
+def test_range_figures_are_checked():
+    with pytest.raises(measure.MeasureError):
+        measure.name_phases(steps((1e-4, 0.03), mode=4))
+    broken = steps((1e-4, 0.03))
+    del broken["range_flag"]
+    with pytest.raises(measure.MeasureError):
+        measure.name_phases(broken)
+
+
+def test_longest_phase_in_either_order():
+    results = measure.sensor_figures(sensor_run(range_flag=1), -40.0, 100_000, 2)
+    assert results["longest_phase_s"] == pytest.approx(0.200005)
+    assert measure.longest_phase_s(30.0, 600.0) == pytest.approx(0.6)
+    assert measure.longest_phase_s(600.0, 30.0) == pytest.approx(0.6)

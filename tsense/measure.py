@@ -4,7 +4,7 @@ import re
 
 from . import readout
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w-]*)\s*=\s*(\S+)\s*$")
 
 
 class MeasureError(ValueError):
@@ -122,6 +122,25 @@ def count_agrees(value, exponent, expected):
     return abs(value - expected) <= max(1, 2 ** int(exponent))
 
 
+RANGE_MODES = {0: "auto", 1: "normal", 2: "cold", 3: "auto"}
+
+
+def name_phases(figures):
+    # Map the releases and edges of a conversion onto its bias and ground phases
+    mode = need(figures, "range_mode")
+    if mode not in RANGE_MODES:
+        raise MeasureError(f"range_mode {mode} is not one of {sorted(RANGE_MODES)}")
+    cold = need(figures, "range_flag") > 0.5
+    first = 2 if RANGE_MODES[mode] == "auto" and not cold else 1
+    named = dict(figures)
+    for phase, step in (("bias", first), ("ground", first + 1)):
+        named[f"t_{phase}_release_s"] = need(figures, f"t_release_{step}_s")
+        named[f"t_{phase}_edge_s"] = need(figures, f"t_edge_{step}_s")
+    if first == 2:
+        named["t_probe_ms"] = 1e3 * (need(figures, "t_edge_1_s") - need(figures, "t_release_1_s"))
+    return named
+
+
 def sensor_figures(figures, temp_c, clock_hz, latency, limit_s=10.0):
     # Faults: a missing done, the fault flag, a count off its comparator edge, a wrong under-range flag
     faults = 0
@@ -158,4 +177,13 @@ def sensor_figures(figures, temp_c, clock_hz, latency, limit_s=10.0):
         results["reading_error_c"] = reading - temp_c
     if done:
         results["conversion_ms"] = 1e3 * (need(figures, "t_done_s") - need(figures, "t_start_s"))
+    if "range_flag" in figures:
+        results["range_flag"] = figures["range_flag"]
+        results["fault_flag"] = need(figures, "fault_flag")
+        if all(f"t_{phase}_ms" in results for phase in ("bias", "ground")):
+            results["longest_phase_s"] = longest_phase_s(results["t_bias_ms"], results["t_ground_ms"])
     return results
+
+
+def longest_phase_s(bias_ms, ground_ms):
+    return max(bias_ms, ground_ms) / 1e3

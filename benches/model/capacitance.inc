@@ -1,7 +1,8 @@
 * Sense node: small-signal capacitance against sense level and temperature
 
 * Sense node as in the core, in a phase: switch off, gate at ground, comparator enabled
-XLEAK sense gate 0 tsense_leak
+XLEAK sense gate 0 0 0 tsense_leak
+XRANGE sense 0 0 0 vdd_dut vdd_dut vdd_dut 0 tsense_range
 XPRE sense pre_n vdd_dut tsense_precharge
 XCMP sense vthr en cmp_out vdd_dut 0 tsense_comparator
 CW_SENSE sense 0 8f $ the core's estimated sense wire

@@ -1,7 +1,8 @@
 * Leakage device and precharge switch: sense current against gate, sense and temperature
 
-* Leakage device with the precharge switch off
-XLEAK sense gate 0 tsense_leak
+* Leakage device with the precharge switch off, and the range switches in the normal range
+XLEAK sense gate 0 0 0 tsense_leak
+XRANGE sense 0 0 0 vdd_dut vdd_dut vdd_dut 0 tsense_range
 XPRE sense pre_n vdd_dut tsense_precharge
 VDD vdd_dut 0 {supply}
 VPRE pre_n 0 {supply}

@@ -3,7 +3,7 @@
 * Divider with the multiplexer and M1 on vbias, the comparator on vthr
 XDIV vref_pin en trim0 trim1 trim2 trim3 trim4 vbias vthr vdd_dut 0 tsense_divider
 XMUX gate vbias sel vdd_dut 0 tsense_gate_mux
-XLEAK sense gate 0 tsense_leak
+XLEAK sense gate 0 0 0 tsense_leak
 XCMP sense vthr en cmp_out vdd_dut 0 tsense_comparator
 CW_GATE gate 0 4f $ the core's estimated gate wire
 CW_VBIAS vbias 0 6f $ the core's estimated vbias wire

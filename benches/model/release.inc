@@ -6,7 +6,7 @@
 * en and sel_bias rise at 2 us; Settle lasts 64 us and three cycles, so the bias phase is
 * released at 66.1 us. Recharge starts at 100 us and lasts 8 us and three cycles, so the
 * ground phase is released at 108.1 us.
-XCORE vdd_dut 0 vref_dut en pre_n sel_bias trim0 trim1 trim2 trim3 trim4 cmp_out tsense_core
+XCORE vdd_dut 0 vref_dut en pre_n sel_bias cold trim0 trim1 trim2 trim3 trim4 cmp_out tsense_core
 XLOAD_P load_out cmp_out vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the controller's synchroniser input, as in the core benches
 XLOAD_N load_out cmp_out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the synchroniser input's NMOS
 CLOAD_ROUTE cmp_out 0 20f $ route to the controller

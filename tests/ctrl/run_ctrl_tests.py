@@ -24,11 +24,21 @@ CASES = [
     "stuck_comparator",
     "reset_mid_phase",
     "start_while_busy",
+    "probe_warm",
+    "probe_cold",
+    "probe_boundary",
+    "forced_normal",
+    "forced_cold_long",
+    "forced_cold_short",
+    "ratio_low",
+    "ratio_high",
+    "ratio_inside",
+    "probe_fault",
 ]
 
 # The 10 s cases run at 32 MHz against a shortened limit, because 3.2e8
 # cycles take tens of minutes in Icarus. At 100 kHz they run the full 10 s.
-LIMIT_CASES = ["under_range", "dead_comparator", "stuck_comparator"]
+LIMIT_CASES = ["under_range", "dead_comparator", "stuck_comparator", "probe_fault"]
 BUILDS = [
     ("100kHz", 100_000, None, CASES),
     ("32MHz", 32_000_000, None, [c for c in CASES if c not in LIMIT_CASES]),
@@ -53,14 +63,16 @@ def compile_build(name, clock_hz, limit):
 
 
 def run_case(vvp_file, case):
-    """Run one case and return its verdict, unknown output count and log."""
+    """Run one case and return its verdict, unknown output and range switch counts, and log."""
     result = subprocess.run(["vvp", "-n", str(vvp_file), f"+case={case}"],
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     verdict = re.search(rf"^CASE {re.escape(case)} (PASS|FAIL)$", log, re.MULTILINE)
     unknown = re.search(r"unknown output samples = (\d+)", log)
+    switches = re.search(r"range switch errors = (\d+)", log)
     passed = result.returncode == 0 and verdict is not None and verdict.group(1) == "PASS"
-    return passed, int(unknown.group(1)) if unknown else None, log
+    return (passed, int(unknown.group(1)) if unknown else None,
+            int(switches.group(1)) if switches else None, log)
 
 
 def main():
@@ -72,7 +84,7 @@ def main():
     arguments = parser.parse_args()
     selected = set(arguments.case or CASES)
 
-    passed = failed = unknown_outputs = 0
+    passed = failed = unknown_outputs = switch_errors = 0
     unread = False
     for name, clock_hz, limit, cases in BUILDS:
         cases = [c for c in cases if c in selected]
@@ -89,12 +101,13 @@ def main():
         # Run each case in its own simulator
         for case in cases:
             before = time.monotonic()
-            ok, unknown, log = run_case(vvp_file, case)
+            ok, unknown, switches, log = run_case(vvp_file, case)
             seconds = time.monotonic() - before
-            if unknown is None:
+            if unknown is None or switches is None:
                 unread = True
             else:
                 unknown_outputs += unknown
+                switch_errors += switches
             print(f"  {name:17s} {case:19s} {'PASS' if ok else 'FAIL'}  {seconds:6.1f} s",
                   flush=True)
             if not ok or arguments.verbose:
@@ -106,9 +119,10 @@ def main():
 
     print(f"failures = {failed}")
     if unread:
-        print("unknown_outputs could not be read from every run")
+        print("unknown_outputs and range_switch_errors could not be read from every run")
     else:
         print(f"unknown_outputs = {unknown_outputs}")
+        print(f"range_switch_errors = {switch_errors}")
     print(f"{passed} passed, {failed} failed")
 
     # A failed case is a measured figure, so only --strict turns it into an exit status

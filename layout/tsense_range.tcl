@@ -1,0 +1,155 @@
+# Range switches
+load tsense_range
+snap internal
+
+# Set the sizes (um)
+set switch_w 0.42
+set width_n_l 4
+set width_p_l 1
+set hold_l 4
+set pull_w 5
+set pull_l 1
+set pull_fingers 1
+
+# Convert um to internal units (5 nm)
+proc grid {value} {
+    return [expr {round($value * 200)}]
+}
+
+# Paint a rectangle given in um
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# Paint a square contact centred on a point
+proc contact {layer size x y} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Drop a metal1 shape onto metal2
+proc drop {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    contact via1 0.26 $x $y
+}
+
+# Paint a metal1 line between two points, 0.23 um wide
+proc wire {x1 y1 x2 y2} {
+    rect metal1 [expr {min($x1, $x2) - 0.115}] [expr {min($y1, $y2) - 0.115}] \
+        [expr {max($x1, $x2) + 0.115}] [expr {max($y1, $y2) + 0.115}]
+}
+
+# Label a port on a rectangle given in um
+proc pin {name layer index x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make $index
+}
+
+# Place a kit device with its guard ring's lower left corner on a point
+proc place {type name x y args} {
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    magic::gencell sky130::$type $name {*}$args
+}
+
+# Locate the generator's diffusions
+# The first diffusion's centre lies 0.57 um (thin oxide) or 0.67 um (thick oxide) in from the
+# ring's centre line, and the next ones follow every gate length plus 0.29 um.
+proc stripe {x l index {offset 0.57}} {
+    return [expr {$x + $offset + $index * ($l + 0.29)}]
+}
+
+# Set the thick-oxide NMOS column and the PMOS row above it
+# The n-well stands 0.825 um clear of the thick-oxide ring's tap (hvi.5).
+set hv_h [expr {$switch_w + 1.62}]
+set hv_w [expr {1.63 + max($width_n_l, $hold_l)}]
+set width_n_y $hv_h
+set pmos_y [expr {2 * $hv_h + 0.145 + 0.825 + 0.27}]
+set width_p_x 0.1
+set pull_x [expr {$width_p_x + 1.43 + $width_p_l}]
+set jog_wide [expr {2 * $hv_h + 0.4}]
+set jog_plate [expr {$jog_wide + 0.4}]
+
+# Place the NMOS, XMH below XMWN in one guard ring, gates contacted below
+place sky130_fd_pr__nfet_g5v0d10v5 xmh 0 0 w $switch_w l $hold_l topc 0
+place sky130_fd_pr__nfet_g5v0d10v5 xmwn 0 $width_n_y w $switch_w l $width_n_l topc 0
+
+# Place the PMOS in one n-well, gates contacted above
+# XMWP sits over XMWN with their sense diffusions in line. Its ring's right side is drawn without
+# contacts, because the pull-up's ring contacts on the shared side fall on another pitch (licon.2).
+place sky130_fd_pr__pfet_01v8_hvt xmwp $width_p_x $pmos_y w $switch_w l $width_p_l botc 0 grc 0
+place sky130_fd_pr__pfet_01v8_hvt xmpp $pull_x $pmos_y w $pull_w l $pull_l nf $pull_fingers botc 0
+
+# Set the diffusion levels and columns
+set hold_bottom 0.965
+set hold_mid [expr {$hold_bottom + $switch_w / 2.0}]
+set width_n_bottom [expr {$width_n_y + 0.965}]
+set width_n_mid [expr {$width_n_bottom + $switch_w / 2.0}]
+set p_bottom [expr {$pmos_y + 0.475}]
+set width_p_top [expr {$p_bottom + $switch_w}]
+set pull_top [expr {$p_bottom + $pull_w}]
+set sense_x [stripe 0 $width_n_l 0 0.67]
+set wide_n_x [stripe 0 $width_n_l 1 0.67]
+set wide_p_x [stripe $width_p_x $width_p_l 1]
+set hold_source_x [stripe 0 $hold_l 0 0.67]
+set hold_drain_x [stripe 0 $hold_l 1 0.67]
+set plate_x [stripe $pull_x $pull_l 1]
+set side_x [expr {$hv_w - 0.28}]
+
+# Run sense straight up from XMWN to XMWP
+wire $sense_x $width_n_mid $sense_x [expr {$width_p_top - 0.115}]
+
+# Run wide up from XMWN and across to XMWP on the lower track
+wire $wide_n_x $width_n_mid $wide_n_x $jog_wide
+wire $wide_n_x $jog_wide $wide_p_x $jog_wide
+wire $wide_p_x $jog_wide $wide_p_x [expr {$p_bottom + 0.115}]
+
+# Run plate from the pull-up drain on the upper track, down the ring's side to the XMH drain
+wire $plate_x [expr {$p_bottom + 0.115}] $plate_x $jog_plate
+wire $plate_x $jog_plate $side_x $jog_plate
+wire $side_x $jog_plate $side_x $hold_mid
+wire $side_x $hold_mid $hold_drain_x $hold_mid
+
+# Tie the XMH source to the ring between the NMOS
+rect locali [expr {$hold_source_x - 0.085}] [expr {$hold_bottom + $switch_w - 0.1}] [expr {$hold_source_x + 0.085}] $hv_h
+
+# Tie the pull-up sources to the ring below them
+for {set index 0} {$index <= $pull_fingers} {incr index 2} {
+    set x [stripe $pull_x $pull_l $index]
+    rect locali [expr {$x - 0.085}] $pmos_y [expr {$x + 0.085}] [expr {$p_bottom + 0.1}]
+}
+
+# Join the pull-up gates
+set pull_gate_y [expr {$pull_top + 0.205}]
+set pull_gate_left [expr {$pull_x + 0.735}]
+set pull_gate_right [expr {$pull_x + 0.695 + $pull_l + ($pull_fingers - 1) * ($pull_l + 0.29)}]
+rect metal1 $pull_gate_left $pull_gate_y $pull_gate_right [expr {$pull_gate_y + 0.23}]
+
+# Take cold_n from the XMWP gate down the left side of the ring to the XMH gate
+set width_p_gate_x [expr {$width_p_x + 0.715 + $width_p_l / 2.0}]
+set width_p_gate_y [expr {$width_p_top + 0.32}]
+set hold_gate_x [expr {0.835 + 0.4}]
+set hold_gate_y 0.66
+drop $width_p_gate_x $width_p_gate_y
+rect metal1 [expr {$hold_gate_x - 0.2}] [expr {$hold_gate_y - 0.175}] [expr {$hold_gate_x + 0.2}] 0.805
+contact via1 0.26 $hold_gate_x $hold_gate_y
+rect metal2 -0.14 [expr {$width_p_gate_y - 0.15}] [expr {$width_p_gate_x + 0.16}] [expr {$width_p_gate_y + 0.15}]
+rect metal2 -0.14 [expr {$hold_gate_y - 0.16}] 0.14 [expr {$width_p_gate_y + 0.15}]
+rect metal2 -0.14 [expr {$hold_gate_y - 0.16}] [expr {$hold_gate_x + 0.16}] [expr {$hold_gate_y + 0.16}]
+
+# Label the ports in the schematic's order
+set gap_bottom [expr {2 * $hv_h + 0.2}]
+pin sense metal1 1 [expr {$sense_x - 0.115}] $gap_bottom [expr {$sense_x + 0.115}] [expr {$gap_bottom + 0.4}]
+pin wide metal1 2 $wide_p_x [expr {$jog_wide - 0.115}] [expr {$wide_p_x + 0.5}] [expr {$jog_wide + 0.115}]
+pin plate metal1 3 [expr {$side_x - 0.115}] [expr {$hold_mid + 0.5}] [expr {$side_x + 0.115}] [expr {$hold_mid + 1.0}]
+pin cold metal1 4 0.835 [expr {$width_n_y + 0.575}] [expr {0.795 + $width_n_l}] [expr {$width_n_y + 0.805}]
+pin cold_n metal2 5 -0.14 [expr {$hold_gate_y + 0.5}] 0.14 [expr {$hold_gate_y + 1.0}]
+pin plate_pre_n metal1 6 $pull_gate_left $pull_gate_y $pull_gate_right [expr {$pull_gate_y + 0.23}]
+set x [stripe $pull_x $pull_l 0]
+pin vdd metal1 7 [expr {$x - 0.115}] $p_bottom [expr {$x + 0.115}] $pull_top
+pin vss metal1 8 [expr {$hold_source_x - 0.115}] $hold_bottom [expr {$hold_source_x + 0.115}] [expr {$hold_bottom + $switch_w}]
+
+# Write the cell
+gds write ../tsense_range.gds
+quit -noprompt
