@@ -47,7 +47,7 @@ meas tran t_edge when v(cmp_out) = 0.8 rise = 1
 let t_phase = t_edge - t_release
 set t_gnd = "$&t_phase"
 if $?plate_watch
-  let plate_lowest = minimum(v(xcore.plate))
+  meas tran plate_lowest min v(xcore.plate) from = $&t_release
   set plate_low = "$&plate_lowest"
 end
 delete all

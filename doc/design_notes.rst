@@ -163,3 +163,128 @@ Mismatch record
 ``make mismatch`` runs the ``spread`` bench on the extracted cells with 100 fixed-seed mismatch samples at tt and 27 C, outside CI, and summarises the reading error before trim. On the drawn cells of commit a296fdf, 99 samples gave a reading, with a mean of -0.0004 C, a sigma of 0.49 C and a worst error of -1.29 C, well inside the +-10 C of the spread row.
 
 Sample 42 gave no reading. ngspice stopped on the enable edge, 2.005 us into the run, with "Timestep too small" on the branch of a trim source. In that sample the operating point did not converge and ngspice fell back to a transient operating point, and the state it reached then failed at the edge. A copy of that sample's deck, changed outside the project to use Gear integration in the coarse pass, ran through and gave L = 2.992. The run is kept as a failure in the record, and the core benches keep trapezoidal integration, because every other sample and every corner run passes with it.
+
+Cold range
+----------
+
+The cold range makes both discharges of the same M1 about 190 times faster (tt), so that L, the readout curve and the trim code stay those of the normal range. Two levers give the factor. The bottom plate of Cs is switched: a thick-oxide NMOS holds it at vss in the normal range, and in the cold range a PMOS pulls it to vdd with sense while pre_n is low, so Cs holds no charge at either release and the plate rides with sense. 24 more fingers of M1's own size sit on M1's gate and source with their drains on their own node (wide), which a transmission gate joins to sense in the cold range only. Their junctions stay off sense at 125 C.
+
+The following failures were met on the way, each in a `signoff sim` run at tt unless a corner is named.
+
+* An NMOS alone as the width switch held wide about a volt below vdd while sense was high, at a level that moved with the phase's current. With DIBL at L = 0.5 um the cold range's L then came out 1% above the normal range's (2.9 C at 20 C, `ranges` bench at 0 and 20 C). A PMOS beside it makes a transmission gate, and the difference fell to 0.5%.
+* The 0.42 um bins of the thin-oxide NMOS leak 1 to 3% of M1's current at Vgs = 0 at 25 C, whatever their length from 1 to 8 um (schematic scan of the bins against a 5/0.5 um M1, outside CI). As the off width switch in the normal range this was 1.8% at 25 C in the `leak` bench. The width switch and the plate hold are now thick-oxide 0.42/4 um devices, which leak below 0.03%. The width switch's share at 25 C is now -0.03 to -0.18% (schematic `leak` runs at the three corners).
+* With that, the two ranges read 0.38 C apart at 10 and 20 C at tt (`ranges` bench, schematic of the leakage and range cells).
+* A stack of two PMOS (pre_n and the range) for the plate precharge left a node between them that no device held in the normal range. Operating points then failed at the enable edge in the `ranges` bench ("Timestep too small"). The plate precharge is now one PMOS whose gate comes from a NAND of the range and the inverted pre_n in the core.
+* At -40 C the 0.42 um hvt PMOS bins, gate at vdd and drain near vthr, pass 3 to 140 fA into their drain (ss to ff, 1.62 to 1.98 V), against a cold-range ground-phase current of about 100 fA on ss. A 5/1 um hvt device passes 0.6 to 5 fA, so the plate precharge is 5/1 um, and the precharge switch went from 1.7/1 to 1.26/2 um (13 to 20 fA at -40 C on ff).
+* The controller's smoke deck lost about a third of the 100 kHz cycles of its d_osc clock in long phases, because the solver took steps far longer than a clock period. The deck now limits the step to 100 us. The sensor bench already limits it to 10 us.
+
+Probe limit
+~~~~~~~~~~~
+
+In auto range the controller first runs the bias phase in the cold range. A phase shorter than T_probe means a warm die, and the conversion goes on in the normal range. T_probe is 0.5 ms (`PROBE_NS` in rtl/tsense_ctrl.sv), chosen from the table below. At the hand-over on ff (about -4 C) the normal ground phase ends within 2 s, below the 5 s aim, and at the hand-over on ss (about 20 C) the cold bias phase of 0.5 ms is about 500 comparator delays, above the 300 aimed at.
+
+The table comes from `signoff sim signoff/tsense.toml ranges --corner C --at temp=-20,-10,0,10,20`, with the schematic of the leakage and range cells at the time when the width switch was still a thin-oxide 0.42/2 um NMOS. The channel current sets these times, and the later change of the switch moves them by well under 1%. Runs marked "no run" stopped at the enable edge on the old plate stack, or ran past the bench's 12 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Normal t_bias (ms)
+     - Normal t_gnd (s)
+     - Cold t_bias (ms)
+     - Cold t_gnd (ms)
+   * - tt
+     - -10
+     - 286.3
+     - 6.84
+     - 1.538
+     - 36.78
+   * - tt
+     - 0
+     - 148.6
+     - 3.13
+     - 0.800
+     - 17.02
+   * - tt
+     - 10
+     - 80.8
+     - 1.52
+     - 0.436
+     - 8.32
+   * - tt
+     - 20
+     - 45.8
+     - 0.78
+     - 0.248
+     - 4.27
+   * - ss_cold (1.62 V)
+     - 10
+     - 180.5
+     - 3.42
+     - 0.891
+     - 17.20
+   * - ss_cold (1.62 V)
+     - 20
+     - 99.5
+     - 1.70
+     - 0.493
+     - 8.58
+   * - ff_hot (1.98 V)
+     - -10
+     - 118.5
+     - 2.85
+     - 0.697
+     - 16.45
+   * - ff_hot (1.98 V)
+     - 0
+     - 63.5
+     - 1.34
+     - 0.374
+     - 7.86
+   * - ff_hot (1.98 V)
+     - 10
+     - 35.6
+     - 0.67
+     - 0.210
+     - 3.96
+   * - ff_hot (1.98 V)
+     - 20
+     - 20.7
+     - 0.35
+     - 0.123
+     - 2.09
+
+No run was made at -20 C on any corner, nor at 0 C and below on ss. A conversion forced into the cold range whose bias phase is shorter than T_probe sets fault, and so does one whose t_gnd/t_bias lies outside 4 to 128, which is what a missing reference gives.
+
+Junction share on sense
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each junction on sense should carry at most 3% of M1's channel current at Vgs = 0 at 125 C. M1's drain junction is fixed by the contacted drain between two fingers, so only more channel current per um of width lowers its share. Three attempts were made, each a schematic scan of the kit's bins at 125 C outside CI (drain at 1 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - M1 finger
+     - M1 drain share, ss / tt / ff
+     - Cost
+   * - 1 (the signed-off cell)
+     - 2.5/1 um
+     - 12.0 / 7.1 / 4.1%
+     - Cs 0.98 pF
+   * - 2 (drawn now)
+     - 2.5/0.5 um
+     - 8.5 / 4.8 / 2.7%
+     - Cs 1.42 pF (26.5 x 26.5 um), leakage cell 889 um2 against 683
+   * - 3
+     - 7/0.15 um
+     - 3.1 / 0.9 / 0.2%
+     - fast-to-slow current ratio of 20 at 125 C against 3, which the conversion-time and delay-margin rows can't both hold
+
+Wider fingers at 0.5 um reach 6.9% on ss at 7 um. The row junction_share therefore stays open with the drawn cell's figure from the sign-off run, and the precharge switch is matched to the sum of the n+ drains less the width switch's p+ drain, so that the net sense leak still cancels.
+
+Operating points of the cold-range leak sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``leak`` bench forces sense and the bottom plate together in its cold-range part. On the extracted cells its operating point at some temperatures does not converge (gmin and source stepping fail, and the transient fallback stops with "Timestep too small" at tt), and the points that do converge give net figures of thousands of percent. The normal-range part of the same runs reads as on the schematic. The run at tt is then voided by the ngspice error, so the leak rows stand open in signoff/pending until the cold-range part is rewritten, for example as a sweep that starts from a converged point of the normal range.

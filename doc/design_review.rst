@@ -104,3 +104,78 @@ A second reading of the first circuit and of the revised plan found six more cas
      - medium
      - The run's time with the extracted cells is recorded in the README, and its cost is to be cut without loosening any check if it passes 60 minutes. In CI run 3 it took 39.5 minutes and the whole of CI 43 minutes, so no cut was needed. In CI run 4, with the model bench running three ngspice processes for each corner beside it, it took 51.8 minutes and the whole of CI 64 minutes. The model bench now takes a quarter of the cores, and in CI run 5 the -40 C run took 49.7 minutes and the whole of CI 65 minutes.
      - CI prints its run time; the design notes keep the timed slice.
+   * - 17
+     - At 125 C the precharge switch's p+ junction and M1's n+ drain each carried 7 to 12% of M1's channel current at Vgs = 0, and the net sense leak held only by their cancellation. The kit's junction models have no corner.
+     - critical
+     - M1 is 2.5/0.5 um fingers (1.4 times the current of 1 um on the same drain), Cs grew to 1.42 pF to keep the discharge times, and the cold fingers' drains stay off sense. The 3% aim is not reached: three attempts are recorded in the design notes (section Junction share on sense).
+     - ``leak`` bench prints each junction's share (row junction_share, open in signoff/pending with its figure). The model figure with each junction scaled by 0.7 and 1.3 belongs to the model work in both ranges and is not built yet.
+   * - 18
+     - With vref absent both phases end together and the macro returned done with L near 0 and no fault.
+     - high
+     - ``fault`` when t_gnd/t_bias is below 4 or above 128, on the raw cycle counts.
+     - ``ctrl_bench`` cases ratio_low, ratio_high and ratio_inside; ``sensor_novref`` bench at ff_hot (row no_reference_fault). The model's shift per 1% of vref and the datasheet's reference rules belong to the model and datasheet work.
+   * - 19
+     - A VDD 10 mV lower at the second release than at the first moves the reading by 0.6 to 1.0 C.
+     - medium
+     - The principle stays; the model's shift per 10 mV of VDD step and the datasheet's rule belong to the model and datasheet work.
+     - None yet.
+   * - 20
+     - Cs's and the hold capacitor's top plates lie under open metal 5, so a route across them couples onto sense and gate.
+     - medium
+     - A vss shield on metal 5, drawn with the cells; part of the work that draws every analog block.
+     - None yet.
+   * - 21
+     - With vdd off and vref on, the divider's switch is fully on and draws about 1 uA from the reference.
+     - medium
+     - Part of the work that draws the divider and mends its power domains.
+     - None yet.
+   * - 22
+     - VBIAS/vref comes from resistors of unlike width, balanced against heads that the kit gives no temperature coefficient.
+     - low
+     - Part of the work that draws the divider.
+     - None yet.
+   * - 23
+     - The cold bench counted an edge as early only 20 mV above vthr.
+     - low
+     - The ``cold`` bench measures the comparator's static trip point at the run's own vthr in the same run, and counts an edge as early 2 mV above it.
+     - ``cold`` bench (row cold_discharge); tests/test_core_post.py case test_cold_window_follows_the_trip_point.
+   * - 24
+     - The noise estimate leaves out M1's drain noise, and the trim points are taken without noise.
+     - low
+     - Belongs to the model work in both ranges.
+     - None yet.
+   * - 25
+     - The model's tests have no known answers for the noise path, trim2, resolution or the delay.
+     - low
+     - Belongs to the model work in both ranges.
+     - None yet.
+   * - 26
+     - ``make fit`` fitted one view while the curve's generator line named another.
+     - low
+     - ``make fit`` now runs the normal range from 25 to 125 C and the cold range from -40 to 20 C at tt and writes the view of each bench into its output and into the curve's ``view`` field.
+     - tsense/readout_curve.json (``view``).
+   * - 27
+     - A bottom plate simply left floating in the cold range is driven below vss as sense falls, clamps on a junction, and Cs rejoins sense.
+     - high
+     - The plate is precharged to vdd with sense in the cold range and released with pre_n; the range changes only while pre_n is low.
+     - ``ranges`` bench changes the range inside the precharge and prints the plate's lowest level (row plate_low); planted fault plate_left_floating; ``ctrl_bench`` monitors that range_cold changes only with pre_n low; ``leak`` bench in the cold range (row cold_leak_sweep).
+   * - 28
+     - Capacitance alone gives 6 to 10 times, and extra fingers on sense would stall the ground phase at -40 C and multiply M1's junction share at 125 C.
+     - high
+     - 24 cold fingers on their own drain node, joined to sense by a transmission gate of a thick-oxide 0.42/4 um NMOS and an hvt 0.42/1 um PMOS in the cold range only.
+     - ``sensor`` at ss_cold (rows cold_longest_phase, cold_range_chosen, cold_range_faults); ``leak`` bench in both ranges.
+   * - 29
+     - No T_probe fitted the first rule, because the normal ground phase on ff grows long at the hand-over.
+     - medium
+     - T_probe of 0.5 ms, chosen from a table of corner runs; the normal ground phase may reach 5 s at the ff hand-over.
+     - Table in the design notes (section Probe limit); ``ranges`` bench at 0, 10 and 20 C (row range_agreement).
+   * - 30
+     - A conversion forced into the cold range at 125 C on ff gives a bias phase of a few comparator delays and a plausible L.
+     - medium
+     - Any cold-range conversion whose bias phase is shorter than T_probe sets ``fault`` and ends.
+     - ``ctrl_bench`` case forced_cold_short; ``sensor_cold`` bench at ff_hot (row cold_forced_hot_fault).
+   * - 31
+     - Holding the divider switch's gate at vref with vdd off still leaves about 0.3 uA through the string at 125 C on ff.
+     - medium
+     - Part of the work that draws the divider and mends its power domains.
+     - None yet.
