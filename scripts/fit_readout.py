@@ -52,10 +52,16 @@ def fit(points, terms=TERMS):
 
 def main():
     parser = argparse.ArgumentParser(description="Fit the readout curve to the typical corner")
-    parser.parse_args()
+    parser.add_argument("--logs", help="a finished sign-off's spec folder, whose monotonic benches at tt are read "
+                                       "in place of new runs")
+    arguments = parser.parse_args()
     points, views = [], []
     for bench, count, lowest in BENCHES:
-        text, view = run_bench(bench)
+        if arguments.logs:
+            text = (Path(arguments.logs) / bench / "tt" / "post.log").read_text()
+            view = f"the runs in {arguments.logs}"
+        else:
+            text, view = run_bench(bench)
         found = points_from(text, count, lowest)
         if bench == "monotonic_cold":
             found = [(celsius, value) for celsius, value in found if celsius <= COLD_TOP_C]
