@@ -64,7 +64,7 @@ The leakage cell, the precharge switch and the new range switches were redesigne
 | ctrl_bench, ctrl_reset (locked) | 0, 0 | 42 of 42 runs pass, 0 unknown outputs | no corner | logic |
 | flow (locked) | 0 violations, slack at least 0 | 0; setup +14.059 / +22.933 ns, hold +1.025 / +0.151 ns (slow / fast) | the flow's corners | routed sky130hd, `flow/run_flow.sh` outside CI |
 
-A `signoff run signoff/tsense.toml` on commit ba6ad7f (outside CI, not on a clean clone) gave, on the extracted leakage, precharge, range, multiplexer and comparator cells: the sensor at -40 C in the cold range on every corner with 0 faults and longest phases of 0.74 s (tt), 1.80 s (ss_cold) and 0.29 s (ff_hot); conversion_time 55.4 ms at 85 C on ss_cold; supply_shift -0.98 to -0.21 C; monotonic 0.0272 to 0.0280; trim_low -13.08 to -13.34 C, trim_high 13.30 to 13.58 C, trim_step 0.92 to 0.94 C; gate_error -1.19 to -0.81 uV and gate_ground 0.54 to 0.70 uV; delay_margin 732 and 1145 (tt, ff_hot); bias_startup 6.5 to 10.7 us; range_agreement +0.26 to +1.19 C (over 0.5 C on ff_hot), with the run at 0 C on ss_cold stopped at the enable edge; plate_low 0.42 to 0.43 V; no_reference_fault and cold_forced_hot_fault set. The model bench stopped with "the swing 0.3967 to 1.9417 V lies outside the sense grid", and spread_untrimmed and function_typical read about 20 C high through the stale readout curve. Every row that failed stands in signoff/pending with its figure.
+A `signoff run signoff/tsense.toml` on commit ba6ad7f (outside CI, not on a clean clone) gave, on the extracted leakage, precharge, range, multiplexer and comparator cells: the sensor at -40 C in the cold range on every corner with 0 faults and longest phases of 0.74 s (tt), 1.80 s (ss_cold) and 0.29 s (ff_hot); conversion_time 55.4 ms at 85 C on ss_cold; supply_shift -0.98 to -0.21 C; monotonic 0.0272 to 0.0280; trim_low -13.08 to -13.34 C, trim_high 13.30 to 13.58 C, trim_step 0.92 to 0.94 C; gate_error -1.19 to -0.81 uV and gate_ground 0.54 to 0.70 uV; delay_margin 732 and 1145 (tt, ff_hot); bias_startup 6.5 to 10.7 us; range_agreement +0.26 to +1.19 C (over 0.5 C on ff_hot), with the run at 0 C on ss_cold stopped at the enable edge; plate_low 0.42 to 0.43 V; no_reference_fault and cold_forced_hot_fault set. The model bench stopped with "the swing 0.3967 to 1.9417 V lies outside the sense grid", and spread_untrimmed and function_typical read about 20 C high through the stale readout curve. In the same run the cold bench's 10 s runs at -40 C did not finish within their 30 minutes, and the monotonic bench at tt, the monotonic_cold bench at ss_cold and the range bench at 0 C on ss_cold stopped at an edge with "Timestep too small". Every row that failed stands in signoff/pending with its figure. The planted faults had not finished when these lines were written.
 
 The function_typical row read 21.7 C high at tt with the readout curve of the old M1, so `make fit` was started again over both ranges (normal range 25 to 125 C, cold range -40 to 20 C). The whole of `.ci/run` has not been run on the cold-range commits, so no CI time is recorded for them. The rows not listed above have not been run on the redesigned cells.
 
