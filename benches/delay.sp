@@ -12,6 +12,12 @@ RTRIP_EN vdd_dut trip_en 1k
 XTRIP_LOAD_P trip_load trip_out vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTRIP_LOAD_N trip_load trip_out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Hold the trip comparator's hysteresis switch off, as it is before the edge
+* Left free, the comparator is bistable inside its hysteresis, and the sweep lands on either state
+* wherever Newton falls back to gmin stepping. The held node also holds trip_out low, so the sweep
+* reads the second stage (level).
+VTRIP_HOLD xtrip.level_n 0 {vsup}
+
 .control
 * Bias phase of the core, with the threshold it sees
 alterparam sel_level = 1
@@ -28,13 +34,14 @@ set edge_time = "$&t_edge"
 let difference = v(xcore.sense) - v(xcore.vthr)
 setplot const
 delete all
+save v(xtrip.level)
 
 * Static trip point of the comparator at the same threshold
 alter VTRIP_M dc = $vthr_level
 let low = $vthr_level - 0.03
 let high = $vthr_level + 0.03
 dc VTRIP_P $&low $&high 50u
-meas dc trip_level when v(trip_out) = 0.8 fall = 1
+meas dc trip_level when v(xtrip.level) = 0.8 fall = 1
 let trip_offset = trip_level - $vthr_level
 set offset = "$&trip_offset"
 

@@ -6,7 +6,7 @@ Each note records a failure met while the design was built, its cause and the fi
 Operating points of femtoampere currents
 ----------------------------------------
 
-A DC sweep of M1 (nfet_01v8_lvt, W = 1 um, L = 1 um, tt, 25 C) gave a drain current at Vgs = 0 of 0.076, 0.31 or 0.38 pA, depending only on the direction of the sweep, and a subthreshold slope of 43 mV per decade, which is impossible. The cause is ngspice's default abstol of 1e-12 A, which accepts any solution whose currents balance to within a picoampere. With abstol = 1e-18 A and gmin = 1e-18 S every path gives 0.377 pA and n = 1.31. Every configuration sets ``gmin=1e-18 abstol=1e-18 chgtol=1e-20`` in its [spice] options.
+A DC sweep of M1 (nfet_01v8_lvt, W = 1 um, L = 1 um, tt, 25 C) gave a drain current at Vgs = 0 of 0.076, 0.31 or 0.38 pA, depending only on the direction of the sweep, and a subthreshold slope of 43 mV per decade, which is impossible. The cause is ngspice's default abstol of 1e-12 A, which accepts any solution whose currents balance to within a picoampere. With abstol = 1e-18 A and gmin = 1e-18 S every path gives 0.377 pA and n = 1.31. Every configuration sets ``gmin=1e-18 abstol=1e-18`` in its [spice] options, with ``chgtol=1e-18`` (see Charge tolerance at control edges).
 
 Junction leakage does not cancel by geometry
 --------------------------------------------
@@ -24,6 +24,11 @@ Transient step of the core benches
 ----------------------------------
 
 The first core bench took 15,320 time points and 22 s for a 28 ms bias phase, because ngspice limits the step to tstep when no maximum step is given (tran 2u). A coarse run with a 1 ms step moved the comparator edge by 1.9 us (7e-5 of the phase). Each phase now runs twice: once with a 1 ms step to find the edge, and once with a step of 1/2000 of that phase, which moves the edge by less than 1e-5 of the phase.
+
+Charge tolerance at control edges
+---------------------------------
+
+With chgtol = 1e-20 C the core benches on the cold-range cells stopped now and then at the enable edge or at the release of pre_n with "Timestep too small": the monotonic bench at 120 C on tt, monotonic_cold at -35, -30 and -20 C on ss_cold and the ranges bench at 0 C on ss_cold, in the sign-off run of commit ba6ad7f. Each stop named another node, most often the branch of a trim source. Gear integration, abstol = 1e-15 A and trim pins driven without their 1 kOhm each still stopped at the same edge, on a copy of the ranges deck at 0 C on ss_cold. With chgtol = 1e-18 C that deck and copies of the two failing monotonic decks ran through, because the step at the edge is set by the truncation error of the tiny charges inside the devices, which a tolerance of 1e-20 C holds below what the solver resolves. The charge on sense (about 1 pC) is held by reltol, far above either value. Run both ways with the sign-off's own ngspice settings, the ranges deck at 0 C on ss_cold moved t_bias by 2e-5 of itself and t_gnd by 2e-4, about 0.03 C. Every configuration now uses chgtol = 1e-18 C.
 
 Temperature steps in the monotonic bench
 ----------------------------------------
@@ -283,6 +288,18 @@ Each junction on sense should carry at most 3% of M1's channel current at Vgs = 
      - fast-to-slow current ratio of 20 at 125 C against 3, which the conversion-time and delay-margin rows can't both hold
 
 Wider fingers at 0.5 um reach 6.9% on ss at 7 um. The row junction_share therefore stays open with the drawn cell's figure from the sign-off run, and the precharge switch is matched to the sum of the n+ drains less the width switch's p+ drain, so that the net sense leak still cancels.
+
+Trip point sweep of the cold bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cold bench ran past its 30 minutes at every corner on the cold-range cells, but its 10 s discharge was never slow: it takes about 35 s at tt, 11,305 time points at the 1 ms step limit. The time went into the DC sweep of the second comparator that follows. The sweep ran with the rig's sources at their values at t = 0, so the core was disabled, and at -40 C its bias and divider nodes carry currents far below gmin. Each of the 1201 points failed gmin and source stepping and fell back to a transient operating point of about 7 s. The bench now holds en high for the sweep, with sense still precharged. The trip comparator shares only the ideal supply with the core, so its trip point does not depend on the core's state.
+
+Two more faults of the sweep were found on the way. The discharge's save list stayed in force during the sweep, so the measure would have found no trip_out, and the bench now saves the node that the sweep reads. Left free, the trip comparator is bistable inside its hysteresis (about 4 mV at -40 C on tt), and at points that fell back to gmin stepping the sweep landed on either state, giving +2.0 or +4.0 mV from vthr depending only on the solver's path. The bench now holds the comparator's hysteresis switch off (level_n at the supply), as it stands before the edge, and reads the trip where the second stage falls through 0.8 V. That is the trip point that a falling sense crosses: -0.11 mV at tt, -0.41 mV on ss_cold and +0.11 mV on ff_hot (`signoff sim signoff/tsense.toml cold --corner C`, 1.9, 2.3 and 4.2 minutes). The early-edge window therefore sits about 2 mV above vthr, against about 6 mV with the old sweep. The delay bench measures its trip point the same way now.
+
+Model block runs on the cold-range cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The release deck of the model bench left the core's new cold pin open, so in the operating point cold floated ("singular matrix: check node cold"), and the plate and width switches sat at undefined levels. The release kick came out at 100 to 165 mV and the idle supply current at 2 to 17 uA, and at 1.8 V the discharge started at 1.94 V, above the top of the sense grid, so the model stopped. The deck now holds cold low through 1 kOhm, as the core benches do, and the kick is 3.1 to 8.0 mV over the corners, supplies and temperatures, inside the grid's 30 mV margin. The channel, capacitance and gate decks had tied wide and the bottom plate to vss. They now place the range cell as the core does, in the normal range, which moves the sense current of the channel deck by at most 1e-4 of M1's current (125 C, gate at -0.5 V). A block run now fails when a singular matrix is followed by failed source stepping, which is what an open net gives.
 
 Operating points of the cold-range leak sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -188,3 +188,13 @@ def test_bench_outside_signoff_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_start_above_the_sense_grid_fails():
+    print("model: a release kick past the grid's margin must stop the model")
+    blocks = ideal_blocks()
+    blocks.kick = {temp: 0.005 for temp in TEMPS}
+    assert model.phase_times(blocks, 15, 27)[0] > 0
+    blocks.kick = {temp: 0.14 for temp in TEMPS}
+    with pytest.raises(model.ModelError, match="outside the sense grid"):
+        model.phase_times(blocks, 15, 27)

@@ -69,11 +69,28 @@ def run_deck(folder, name, title, header, netlist, supply_v, variables, body, co
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BlockRunError(f"ngspice failed on {deck} (exit {result.returncode})")
+    check_log(deck, log)
+    return log
+
+
+def check_log(deck, log):
+    """Fail on any ngspice error, and on an open net.
+
+    An open net shows as a singular matrix that no DC method gets past. A node held only by
+    off junctions (wide, with the gate at OFF_GATE_V) can pass through a singular matrix on the
+    way down in gmin and still converge, so only the first case fails.
+    """
+    singular = None
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or " error" in lowered and "no error" not in lowered:
             raise BlockRunError(f"{deck}: {line.strip()}")
-    return log
+        if "singular matrix" in lowered:
+            singular = line.strip()
+        elif "stepping completed" in lowered:
+            singular = None
+        elif "source stepping failed" in lowered and singular:
+            raise BlockRunError(f"{deck}: {singular}, and no DC method converged")
 
 
 def records(log, tag, fields):
@@ -255,6 +272,7 @@ def core_run(folder, header, netlist, temps):
     (folder / "core.log").write_text(log)
     if result.returncode != 0:
         raise BlockRunError(f"ngspice failed on {deck} (exit {result.returncode})")
+    check_log(deck, log)
     rows = records(log, "core", 3)
     times = {temp: (t_bias, t_gnd) for temp, t_bias, t_gnd in rows}
     if sorted(times) != sorted(float(temp) for temp in temps):

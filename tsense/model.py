@@ -82,7 +82,8 @@ def discharge_time(blocks, gate_v, temp_c, phase):
     """
     trip, start = swing(blocks, temp_c)
     if not blocks.sense_v[0] < trip < start <= blocks.sense_v[-1]:
-        raise ModelError(f"the swing {trip:.4f} to {start:.4f} V lies outside the sense grid")
+        raise ModelError(f"the swing {trip:.4f} to {start:.4f} V at {blocks.supply_v} V and {temp_c} C "
+                         f"lies outside the sense grid {blocks.sense_v[0]:.2f} to {blocks.sense_v[-1]:.2f} V")
     current = channel_current(blocks, gate_v, temp_c) + blocks.net[temp_c]
 
     # Stop on a node that settles above the trip point, where the switch's leakage meets M1's

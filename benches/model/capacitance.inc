@@ -1,8 +1,7 @@
 * Sense node: small-signal capacitance against sense level and temperature
 
 * Sense node as in the core, in a phase: switch off, gate at ground, comparator enabled
-XLEAK sense gate 0 0 0 tsense_leak
-XRANGE sense 0 0 0 vdd_dut vdd_dut vdd_dut 0 tsense_range
+XLEAK sense gate plate wide 0 tsense_leak
 XPRE sense pre_n vdd_dut tsense_precharge
 XCMP sense vthr en cmp_out vdd_dut 0 tsense_comparator
 CW_SENSE sense 0 8f $ the core's estimated sense wire
@@ -13,6 +12,18 @@ VEN en 0 {supply}
 VGATE gate 0 0
 VTHR vthr 0 {threshold}
 VSENSE sense 0 dc 1.0 ac 1
+
+* Range switches in the normal range: width switch off, plate held at vss, plate precharge off
+* wide gets its own node, held only by the cold-range fingers, as in the core.
+XRANGE sense wide plate cold cold_n plate_pre_n vdd_dut 0 tsense_range
+CW_WIDE wide 0 3f $ the core's estimated wide wire
+CW_PLATE plate 0 3f $ the core's estimated plate wire
+VCOLD cold_src 0 0
+RCOLD cold_src cold 1k
+VCOLDN cold_n_src 0 {supply}
+RCOLDN cold_n_src cold_n 1k
+VPLATE_PRE plate_pre_src 0 {supply}
+RPLATE_PRE plate_pre_src plate_pre_n 1k
 
 .control
 * Read the charge that each level takes at 1 kHz

@@ -1,9 +1,21 @@
 * Leakage device and precharge switch: sense current against gate, sense and temperature
 
-* Leakage device with the precharge switch off, and the range switches in the normal range
-XLEAK sense gate 0 0 0 tsense_leak
-XRANGE sense 0 0 0 vdd_dut vdd_dut vdd_dut 0 tsense_range
+* Leakage device with the precharge switch off
+XLEAK sense gate plate wide 0 tsense_leak
 XPRE sense pre_n vdd_dut tsense_precharge
+
+* Range switches in the normal range: width switch off, plate held at vss, plate precharge off
+* wide gets its own node, held only by the cold-range fingers, as in the core.
+XRANGE sense wide plate cold cold_n plate_pre_n vdd_dut 0 tsense_range
+CW_WIDE wide 0 3f $ the core's estimated wide wire
+CW_PLATE plate 0 3f $ the core's estimated plate wire
+VCOLD cold_src 0 0
+RCOLD cold_src cold 1k
+VCOLDN cold_n_src 0 {supply}
+RCOLDN cold_n_src cold_n 1k
+VPLATE_PRE plate_pre_src 0 {supply}
+RPLATE_PRE plate_pre_src plate_pre_n 1k
+
 VDD vdd_dut 0 {supply}
 VPRE pre_n 0 {supply}
 VGATE gate 0 0

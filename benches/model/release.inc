@@ -20,6 +20,13 @@ VPRE pre_src 0 PWL(0 0 66.1u 0 66.11u {supply} 100u {supply} 100.01u 0 108.1u 0 
 RPRE pre_src pre_n 1k
 VSEL sel_src 0 PWL(0 0 2u 0 2.01u {supply} 100u {supply} 100.01u 0)
 RSEL sel_src sel_bias 1k
+
+* Normal range all through
+* Left open, cold floats in the operating point and the plate and width switches go with it.
+VCOLD cold_src 0 0
+RCOLD cold_src cold 1k
+
+* Trim code 15
 VT0 t0_src 0 {supply}
 RT0 t0_src trim0 1k
 VT1 t1_src 0 {supply}

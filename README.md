@@ -9,18 +9,26 @@ A PMOS switch precharges a MIM sense capacitor to the supply. The node then disc
 and the capacitance, the threshold, the threshold voltage of the device and the comparator offset cancel. A fixed readout curve T = f(L), fitted once at the typical corner, turns L into a reading, and the 5-bit trim selects the VBIAS tap.
 
 ```
-             vdd                          vref (1.2 V, from the system)
-              |                             |
-     pre_n --[precharge PMOS]          [divider: power-down switch,
-              |                         res_high_po string, 32-tap tree]--- trim0..trim4, en
-  sense o-----+-----------+                 |  vbias            | vthr
-          |   |           |                 v                   |
-  Cs (MIM)  [M1 nfet_01v8_lvt]  <-- gate --[gate mux: TG / pull-down, hold cap]-- sel_bias
-          |   |           |                                     |
-         vss vss          +--------> inp [comparator, self-biased] inm <--+
-                                                 |
-                                              cmp_out --> controller (SystemVerilog):
-                                                          synchroniser, float counters, under-range
+             vdd                                vref (1.2 V, from the system)
+              |                                   |
+     pre_n --[precharge PMOS]                [divider: power-down switch, res_high_po
+              |                               string, 32-tap tree] <-- trim0..trim4, en
+  sense o-----+--------------+-----------+        | vbias               | vthr
+          |                  |           |        v                     |
+      Cs (MIM)      [M1 nfet_01v8_lvt] [width switch, TG]  [gate mux: TG / pull-down,
+          |                  |    ^      |     ^            hold cap] <-- sel_bias
+        plate               vss   |     wide   +-- cold (range pin, core buffer)
+          |                       |      |                  |
+  [plate hold to vss,             | [24 cold fingers]       |
+   plate precharge to vdd]        |      ^                  |
+          ^                       +------+------ gate ------+
+          +-- cold, pre_n
+
+  sense -----------------> inp [comparator, self-biased] inm <-- vthr
+                                       |
+                                    cmp_out --> controller (SystemVerilog): synchroniser,
+                                                float counters, probe, range_mode, range,
+                                                under-range, fault
 ```
 
 ## Blocks
