@@ -3,7 +3,7 @@ load tsense_precharge
 snap internal
 
 # Set the size (um)
-set switch_w 1.26
+set switch_w 1.2
 set switch_l 2
 
 # Convert um to internal units (5 nm)

@@ -5,7 +5,8 @@ snap internal
 # Set the sizes (um)
 set switch_w 0.42
 set width_n_l 4
-set width_p_l 1
+set width_p_l 0.5
+set keeper_l 1
 set hold_l 4
 set pull_w 5
 set pull_l 1
@@ -66,20 +67,25 @@ set hv_h [expr {$switch_w + 1.62}]
 set hv_w [expr {1.63 + max($width_n_l, $hold_l)}]
 set width_n_y $hv_h
 set pmos_y [expr {2 * $hv_h + 0.145 + 0.825 + 0.27}]
-set width_p_x 0.1
-set pull_x [expr {$width_p_x + 1.43 + $width_p_l}]
-set jog_wide [expr {2 * $hv_h + 0.4}]
-set jog_plate [expr {$jog_wide + 0.4}]
+set keeper_x 0.1
+set pull_x [expr {$keeper_x + 1.43 + $keeper_l}]
+set width_p_x 7.2
+set low_track [expr {2 * $hv_h + 0.4}]
+set jog_plate [expr {$low_track + 0.4}]
 
 # Place the NMOS, XMH below XMWN in one guard ring, gates contacted below
 place sky130_fd_pr__nfet_g5v0d10v5 xmh 0 0 w $switch_w l $hold_l topc 0
 place sky130_fd_pr__nfet_g5v0d10v5 xmwn 0 $width_n_y w $switch_w l $width_n_l topc 0
 
-# Place the PMOS in one n-well, gates contacted above
-# XMWP sits over XMWN with their sense diffusions in line. Its ring's right side is drawn without
+# Place the hvt PMOS in one n-well, gates contacted above
+# XMWJ sits over XMWN with their sense diffusions in line. Its ring's right side is drawn without
 # contacts, because the pull-up's ring contacts on the shared side fall on another pitch (licon.2).
-place sky130_fd_pr__pfet_01v8_hvt xmwp $width_p_x $pmos_y w $switch_w l $width_p_l botc 0 grc 0
+place sky130_fd_pr__pfet_01v8_hvt xmwj $keeper_x $pmos_y w $switch_w l $keeper_l botc 0 grc 0
 place sky130_fd_pr__pfet_01v8_hvt xmpp $pull_x $pmos_y w $pull_w l $pull_l nf $pull_fingers botc 0
+
+# Place the thick-oxide XMWP right of the NMOS column, gate contacted below
+# Its n-well stands 0.95 um clear of the NMOS ring's tap, and its hvi 0.765 um from the column's.
+place sky130_fd_pr__pfet_g5v0d10v5 xmwp $width_p_x 0 w $switch_w l $width_p_l topc 0
 
 # Set the diffusion levels and columns
 set hold_bottom 0.965
@@ -87,23 +93,50 @@ set hold_mid [expr {$hold_bottom + $switch_w / 2.0}]
 set width_n_bottom [expr {$width_n_y + 0.965}]
 set width_n_mid [expr {$width_n_bottom + $switch_w / 2.0}]
 set p_bottom [expr {$pmos_y + 0.475}]
-set width_p_top [expr {$p_bottom + $switch_w}]
+set keeper_top [expr {$p_bottom + $switch_w}]
 set pull_top [expr {$p_bottom + $pull_w}]
 set sense_x [stripe 0 $width_n_l 0 0.67]
 set wide_n_x [stripe 0 $width_n_l 1 0.67]
-set wide_p_x [stripe $width_p_x $width_p_l 1]
+set keeper_source_x [stripe $keeper_x $keeper_l 1]
+set sense_p_x [stripe $width_p_x $width_p_l 0 0.67]
+set wide_p_x [stripe $width_p_x $width_p_l 1 0.67]
 set hold_source_x [stripe 0 $hold_l 0 0.67]
 set hold_drain_x [stripe 0 $hold_l 1 0.67]
 set plate_x [stripe $pull_x $pull_l 1]
 set side_x [expr {$hv_w - 0.28}]
 
-# Run sense straight up from XMWN to XMWP
-wire $sense_x $width_n_mid $sense_x [expr {$width_p_top - 0.115}]
+# Run sense straight up from XMWN to XMWJ, and tie the XMWJ gate to it
+wire $sense_x $width_n_mid $sense_x [expr {$keeper_top - 0.115}]
+set keeper_gate_y [expr {$keeper_top + 0.32}]
+rect metal1 [expr {$sense_x - 0.115}] [expr {$keeper_top - 0.115}] [expr {$sense_x + 0.35}] [expr {$keeper_gate_y + 0.16}]
 
-# Run wide up from XMWN and across to XMWP on the lower track
-wire $wide_n_x $width_n_mid $wide_n_x $jog_wide
-wire $wide_n_x $jog_wide $wide_p_x $jog_wide
-wire $wide_p_x $jog_wide $wide_p_x [expr {$p_bottom + 0.115}]
+# Run wide up from XMWN
+set wide_track 4.0
+wire $wide_n_x $width_n_mid $wide_n_x $wide_track
+
+# Take the XMWJ source down to the NMOS ring (vss)
+set ring_top 4.08
+wire $keeper_source_x $ring_top $keeper_source_x [expr {$p_bottom + 0.115}]
+contact mcon 0.17 $keeper_source_x $ring_top
+rect metal1 [expr {$keeper_source_x - 0.145}] [expr {$ring_top - 0.145}] [expr {$keeper_source_x + 0.145}] [expr {$ring_top + 0.145}]
+
+# Take sense and wide over to XMWP on metal2
+set sense_track [expr {$low_track + 0.57}]
+set p_diff_mid 1.225
+drop $sense_x $sense_track
+drop $sense_p_x $sense_track
+wire $sense_p_x $p_diff_mid $sense_p_x $sense_track
+rect metal2 [expr {$sense_x - 0.16}] [expr {$sense_track - 0.15}] [expr {$sense_p_x + 0.16}] [expr {$sense_track + 0.15}]
+drop $wide_n_x $wide_track
+drop $wide_p_x $wide_track
+wire $wide_p_x $p_diff_mid $wide_p_x $wide_track
+rect metal2 [expr {$wide_n_x - 0.16}] [expr {$wide_track - 0.15}] [expr {$wide_p_x + 0.16}] [expr {$wide_track + 0.15}]
+
+# Tie the XMWP ring to the hvt ring on local interconnect, so its n-well sits at vdd
+set ring_x [expr {$width_p_x - 0.085}]
+set tie_y [expr {$pmos_y - 0.02}]
+rect locali $ring_x 2.0 [expr {$ring_x + 0.17}] [expr {$tie_y + 0.17}]
+rect locali 4.9 $tie_y [expr {$ring_x + 0.17}] [expr {$tie_y + 0.17}]
 
 # Run plate from the pull-up drain on the upper track, down the ring's side to the XMH drain
 wire $plate_x [expr {$p_bottom + 0.115}] $plate_x $jog_plate
@@ -126,22 +159,21 @@ set pull_gate_left [expr {$pull_x + 0.735}]
 set pull_gate_right [expr {$pull_x + 0.695 + $pull_l + ($pull_fingers - 1) * ($pull_l + 0.29)}]
 rect metal1 $pull_gate_left $pull_gate_y $pull_gate_right [expr {$pull_gate_y + 0.23}]
 
-# Take cold_n from the XMWP gate down the left side of the ring to the XMH gate
-set width_p_gate_x [expr {$width_p_x + 0.715 + $width_p_l / 2.0}]
-set width_p_gate_y [expr {$width_p_top + 0.32}]
+# Take cold_n from the XMH gate across to the XMWP gate, with a stub on the left for the pin
+set width_p_gate_x [expr {$width_p_x + 1.065}]
+set width_p_gate_y 0.695
 set hold_gate_x [expr {0.835 + 0.4}]
 set hold_gate_y 0.66
 drop $width_p_gate_x $width_p_gate_y
 rect metal1 [expr {$hold_gate_x - 0.2}] [expr {$hold_gate_y - 0.175}] [expr {$hold_gate_x + 0.2}] 0.805
 contact via1 0.26 $hold_gate_x $hold_gate_y
-rect metal2 -0.14 [expr {$width_p_gate_y - 0.15}] [expr {$width_p_gate_x + 0.16}] [expr {$width_p_gate_y + 0.15}]
-rect metal2 -0.14 [expr {$hold_gate_y - 0.16}] 0.14 [expr {$width_p_gate_y + 0.15}]
-rect metal2 -0.14 [expr {$hold_gate_y - 0.16}] [expr {$hold_gate_x + 0.16}] [expr {$hold_gate_y + 0.16}]
+rect metal2 -0.14 [expr {$hold_gate_y - 0.16}] 0.14 [expr {$hold_gate_y + 1.0}]
+rect metal2 -0.14 [expr {$hold_gate_y - 0.16}] [expr {$width_p_gate_x + 0.16}] [expr {$width_p_gate_y + 0.16}]
 
 # Label the ports in the schematic's order
 set gap_bottom [expr {2 * $hv_h + 0.2}]
 pin sense metal1 1 [expr {$sense_x - 0.115}] $gap_bottom [expr {$sense_x + 0.115}] [expr {$gap_bottom + 0.4}]
-pin wide metal1 2 $wide_p_x [expr {$jog_wide - 0.115}] [expr {$wide_p_x + 0.5}] [expr {$jog_wide + 0.115}]
+pin wide metal1 2 [expr {$wide_n_x - 0.115}] [expr {$wide_track - 0.6}] [expr {$wide_n_x + 0.115}] [expr {$wide_track - 0.2}]
 pin plate metal1 3 [expr {$side_x - 0.115}] [expr {$hold_mid + 0.5}] [expr {$side_x + 0.115}] [expr {$hold_mid + 1.0}]
 pin cold metal1 4 0.835 [expr {$width_n_y + 0.575}] [expr {0.795 + $width_n_l}] [expr {$width_n_y + 0.805}]
 pin cold_n metal2 5 -0.14 [expr {$hold_gate_y + 0.5}] 0.14 [expr {$hold_gate_y + 1.0}]

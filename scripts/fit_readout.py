@@ -19,18 +19,19 @@ BENCHES = (("monotonic", 21, 25), ("monotonic_cold", 14, -40))
 COLD_TOP_C = 20
 
 
-def run_bench(bench):
-    # Run one sweep of the core at the typical corner and say which view it simulated
-    print(f"fit_readout: running the {bench} bench at tt", file=sys.stderr)
-    out = ROOT / "build" / "fit" / bench
-    result = subprocess.run(["signoff", "sim", "signoff/tsense.toml", bench, "--corner", "tt", "--out", str(out)],
+def run_benches(benches):
+    # Run the sweeps of the core at the typical corner, one core each, and say which view they simulated
+    print(f"fit_readout: running the {' and '.join(benches)} benches at tt", file=sys.stderr)
+    out = ROOT / "build" / "fit"
+    result = subprocess.run(["signoff", "sim", "signoff/tsense.toml", *benches, "--corner", "tt",
+                             "-j", str(len(benches)), "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True, check=False)
     if result.returncode != 0:
-        sys.exit(f"fit_readout: the bench failed:\n{result.stdout}{result.stderr}")
+        sys.exit(f"fit_readout: the benches failed:\n{result.stdout}{result.stderr}")
     view = re.search(r"^Not a sign-off\. (.*?); runs in", result.stdout, re.MULTILINE)
     if not view:
-        sys.exit(f"fit_readout: the {bench} bench did not say which view it simulated")
-    return (out / "spec" / bench / "tt" / "post.log").read_text(), view.group(1)
+        sys.exit("fit_readout: the benches did not say which view they simulated")
+    return {bench: (out / "spec" / bench / "tt" / "post.log").read_text() for bench in benches}, view.group(1)
 
 
 def points_from(text, count, lowest):
@@ -56,13 +57,13 @@ def main():
                                        "in place of new runs")
     arguments = parser.parse_args()
     points, views = [], []
+    if arguments.logs:
+        texts = {bench: (Path(arguments.logs) / bench / "tt" / "post.log").read_text() for bench, _, _ in BENCHES}
+        view = f"the runs in {arguments.logs}"
+    else:
+        texts, view = run_benches([bench for bench, _, _ in BENCHES])
     for bench, count, lowest in BENCHES:
-        if arguments.logs:
-            text = (Path(arguments.logs) / bench / "tt" / "post.log").read_text()
-            view = f"the runs in {arguments.logs}"
-        else:
-            text, view = run_bench(bench)
-        found = points_from(text, count, lowest)
+        found = points_from(texts[bench], count, lowest)
         if bench == "monotonic_cold":
             found = [(celsius, value) for celsius, value in found if celsius <= COLD_TOP_C]
         points += found
