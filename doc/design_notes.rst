@@ -177,10 +177,10 @@ The cold range makes both discharges of the same M1 about 190 times faster (tt),
 The following failures were met on the way, each in a `signoff sim` run at tt unless a corner is named.
 
 * An NMOS alone as the width switch held wide about a volt below vdd while sense was high, at a level that moved with the phase's current. With DIBL at L = 0.5 um the cold range's L then came out 1% above the normal range's (2.9 C at 20 C, `ranges` bench at 0 and 20 C). A PMOS beside it makes a transmission gate, and the difference fell to 0.5%.
-* The 0.42 um bins of the thin-oxide NMOS leak 1 to 3% of M1's current at Vgs = 0 at 25 C, whatever their length from 1 to 8 um (schematic scan of the bins against a 5/0.5 um M1, outside CI). As the off width switch in the normal range this was 1.8% at 25 C in the `leak` bench. The width switch and the plate hold are now thick-oxide 0.42/4 um devices, which leak below 0.03%. The width switch's share at 25 C is now -0.03 to -0.18% (schematic `leak` runs at the three corners).
+* The 0.42 um bins of the thin-oxide NMOS leak 1 to 3% of M1's current at Vgs = 0 at 25 C, whatever their length from 1 to 8 um (schematic scan of the bins against a 5/0.5 um M1, outside CI). As the off width switch in the normal range this was 1.8% at 25 C in the `leak` bench. The width switch and the plate hold are now thick-oxide 0.42/4 um devices, which leak below 0.03%. The width switch's share at 25 C was then -0.03 to -0.18% (schematic `leak` runs at the three corners), and its PMOS later became thick oxide as well (see Leakage of the width switch and the precharge switch).
 * With that, the two ranges read 0.38 C apart at 10 and 20 C at tt (`ranges` bench, schematic of the leakage and range cells).
 * A stack of two PMOS (pre_n and the range) for the plate precharge left a node between them that no device held in the normal range. Operating points then failed at the enable edge in the `ranges` bench ("Timestep too small"). The plate precharge is now one PMOS whose gate comes from a NAND of the range and the inverted pre_n in the core.
-* At -40 C the 0.42 um hvt PMOS bins, gate at vdd and drain near vthr, pass 3 to 140 fA into their drain (ss to ff, 1.62 to 1.98 V), against a cold-range ground-phase current of about 100 fA on ss. A 5/1 um hvt device passes 0.6 to 5 fA, so the plate precharge is 5/1 um, and the precharge switch went from 1.7/1 to 1.26/2 um (13 to 20 fA at -40 C on ff).
+* At -40 C the 0.42 um hvt PMOS bins, gate at vdd and drain near vthr, pass 3 to 140 fA into their drain (ss to ff, 1.62 to 1.98 V), against a cold-range ground-phase current of about 100 fA on ss. A 5/1 um hvt device passes 0.6 to 5 fA, so the plate precharge is 5/1 um, and the precharge switch went from 1.7/1 to 1.26/2 um (13 to 20 fA at -40 C on ff), and later to 1.2/2 um.
 * The controller's smoke deck lost about a third of the 100 kHz cycles of its d_osc clock in long phases, because the solver took steps far longer than a clock period. The deck now limits the step to 100 us. The sensor bench already limits it to 10 us.
 
 Probe limit
@@ -287,7 +287,7 @@ Each junction on sense should carry at most 3% of M1's channel current at Vgs = 
      - 3.1 / 0.9 / 0.2%
      - fast-to-slow current ratio of 20 at 125 C against 3, which the conversion-time and delay-margin rows can't both hold
 
-Wider fingers at 0.5 um reach 6.9% on ss at 7 um. The row junction_share therefore stays open with the drawn cell's figure from the sign-off run, and the precharge switch is matched to the sum of the n+ drains less the width switch's p+ drain, so that the net sense leak still cancels.
+Wider fingers at 0.5 um reach 6.9% on ss at 7 um. The row junction_share therefore stays open with the drawn cell's figure from the sign-off run, and the precharge switch is matched to the sum of the n+ drains less the junction keeper's p+ drain, so that the net sense leak still cancels.
 
 Trip point sweep of the cold bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -304,4 +304,15 @@ The release deck of the model bench left the core's new cold pin open, so in the
 Operating points of the cold-range leak sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``leak`` bench forces sense and the bottom plate together in its cold-range part. On the extracted cells its operating point at some temperatures does not converge (gmin and source stepping fail, and the transient fallback stops with "Timestep too small" at tt), and the points that do converge give net figures of thousands of percent. The normal-range part of the same runs reads as on the schematic. The run at tt is then voided by the ngspice error, so the leak rows stand open in signoff/pending until the cold-range part is rewritten, for example as a sweep that starts from a converged point of the normal range.
+The ``leak`` bench forces sense and the bottom plate together in its cold-range part. On the extracted cells these sweeps did not converge (gmin and source stepping failed), and one point converged falsely with an off-current of 15 pA. Three things were wrong. Every group shared one forcing source, the 1 kOhm meters in series left the currents hard to resolve near abstol, and with the channel off nothing held wide in mid-swing at -40 C. Each group with a channel on now has its own source and its own sweep, the meters join their nodes directly, and in the channel-off cold group wide is forced with sense and its junctions are counted. The DC iteration limit is 500. The deck stops without printing figures when a sweep comes out short or the channel current jumps by more than 2% between neighbouring levels. The earlier cold-range figures (-2.5% at -30 C on ss, -1.26% at -40 C on ff) were convergence noise.
+
+Leakage of the width switch and the precharge switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The -0.18% share of the width switch at 25 C on ff was gate-induced drain leakage of its hvt PMOS, whose gate sits at vdd in the normal range. The PMOS is now a thick-oxide 0.42/0.5 um device, which leaks nothing measurable into sense and drops less in mid-swing than the hvt 0.42/1 um device (55 against 70 mV at -40 C and 79 against 124 mV at 25 C, on ss at 1.62 V in the bias phase). sense_leak_25 on ff went from -0.20% to 0.00%.
+
+The hvt PMOS's p+ drain was part of the junction balance at 125 C, and without it the net at 125 C on tt went from -0.11% to +1.98%. An hvt 0.42/1 um junction keeper now carries that drain on sense. Its gate is on sense, so it passes no gate-induced leakage, and its channel is off. With its source on wide, wide floated at -40 C and the plate bench stopped with "Timestep too small". With its source on the plate, its Vds sat at exactly zero in the cold range and the leak bench's operating points failed at -40 C on ff. Its source is on vss.
+
+The balance then leaned to the p+ side on ss, with sense_leak_sweep at -0.38% at 125 C. The precharge switch went from 1.26 to 1.2 um, and the sweep's worst points are +0.087% (tt), -0.152% (ss_cold) and +0.165% (ff_hot), with sense_leak_25 within 0.02% (`signoff sim signoff/tsense.toml leak --corner C` on commit ddeb376).
+
+In the cold range the worst point is -0.42% at -40 C on ff_hot (-0.17% at tt, +0.07% on ss_cold, same runs), outside the +-0.3% of the row cold_leak_sweep. The cause is gate-induced drain leakage of the thin-oxide PMOS devices whose gates sit at vdd while sense and the plate are low: the precharge switch and the plate precharge. It falls to -0.16% at -30 C. A thick-oxide plate precharge alone reached -0.337% (schematic, outside CI).
