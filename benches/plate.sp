@@ -23,7 +23,12 @@ RPRE pre_drive plate_pre_n 5k
 
 .control
 save v(pre_drive) v(plate) v(vdd_dut)
-tran 1n 12u
+
+* Start every node from zero
+* From the operating point the run stopped within its first few ns on ss at -40 C ("Timestep too
+* small" at the plate precharge's drive), with wide held only by off devices. The nodes settle
+* within tens of ns, long before the range changes at 0.5 us.
+tran 1n 12u uic
 
 * Time from the drive edge to within 1 mV of the supply
 let half = v(vdd_dut)[0] / 2

@@ -315,4 +315,6 @@ The hvt PMOS's p+ drain was part of the junction balance at 125 C, and without i
 
 The balance then leaned to the p+ side on ss, with sense_leak_sweep at -0.38% at 125 C. The precharge switch went from 1.26 to 1.2 um, and the sweep's worst points are +0.087% (tt), -0.152% (ss_cold) and +0.165% (ff_hot), with sense_leak_25 within 0.02% (`signoff sim signoff/tsense.toml leak --corner C` on commit ddeb376).
 
-In the cold range the worst point is -0.42% at -40 C on ff_hot (-0.17% at tt, +0.07% on ss_cold, same runs), outside the +-0.3% of the row cold_leak_sweep. The cause is gate-induced drain leakage of the thin-oxide PMOS devices whose gates sit at vdd while sense and the plate are low: the precharge switch and the plate precharge. It falls to -0.16% at -30 C. A thick-oxide plate precharge alone reached -0.337% (schematic, outside CI).
+In the cold range the worst point was then -0.42% at -40 C on ff_hot (-0.17% at tt, +0.07% on ss_cold, same runs), outside the +-0.3% of the row cold_leak_sweep, and -0.16% at -30 C. The cause was gate-induced drain leakage of the thin-oxide PMOS devices whose gates sit at vdd while sense and the plate are low, where the cold range's ground phase carries only tens of femtoamperes. A thick-oxide plate precharge alone reached -0.337% (schematic, outside CI), and a thick-oxide precharge switch alone -0.066%, so the plate precharge stays hvt 5/1 um. The precharge switch is now a thick-oxide pfet_g5v0d10v5 of 1.2/1 um. At L = 0.5 um its channel leaked 0.7 to 1.7% of M1 at 125 C, and at 1 um about 0.2%. Its p+ junction leaks about a tenth of the hvt one, so the junction keeper grew from 0.42 to 2.1 um to carry the balance (1.91 um was not enough). A keeper inside the precharge cell with every terminal on sense put about 0.47% too much current into sense at 125 C even at 0.42 um, and was dropped. The precharge still settles within 0.62 us on ss_cold, and the kick at release fell from 3 to 7 mV to 0.7 to 1.3 mV.
+
+With the keeper widened, the range cell's ``plate`` bench stopped on ss_cold within its first 3 ns with "Timestep too small" at the plate precharge's drive, long before its edge. The deck at the earlier commit stopped the same way with RSENSE at 5.1 kOhm, or with a 1.1 ns step, so the start from the operating point was fragile, with wide held only by off devices. Gear integration, a maximum step of 2 ns and an rshunt of 1e15 Ohm did not help. The deck now starts every node from zero (``uic``); the nodes settle within tens of ns, long before the range changes at 0.5 us.

@@ -137,7 +137,7 @@ A second reading of the first circuit and of the revised plan found six more cas
    * - 23
      - The cold bench counted an edge as early only 20 mV above vthr.
      - low
-     - The ``cold`` bench measures the comparator's static trip point at the run's own vthr in the same run, and counts an edge as early 2 mV above it.
+     - The ``cold`` bench measures the comparator's static trip point at the run's own vthr in the same run, with its hysteresis switch held off as it stands before the edge, and counts an edge as early 2 mV above it.
      - ``cold`` bench (row cold_discharge); tests/test_core_post.py case test_cold_window_follows_the_trip_point.
    * - 24
      - The noise estimate leaves out M1's drain noise, and the trim points are taken without noise.
@@ -162,7 +162,7 @@ A second reading of the first circuit and of the revised plan found six more cas
    * - 28
      - Capacitance alone gives 6 to 10 times, and extra fingers on sense would stall the ground phase at -40 C and multiply M1's junction share at 125 C.
      - high
-     - 24 cold fingers on their own drain node, joined to sense by a transmission gate of a thick-oxide 0.42/4 um NMOS and an hvt 0.42/1 um PMOS in the cold range only.
+     - 24 cold fingers on their own drain node, joined to sense by a transmission gate of thick-oxide 0.42/4 um NMOS and 0.42/0.5 um PMOS devices in the cold range only.
      - ``sensor`` at ss_cold (rows cold_longest_phase, cold_range_chosen, cold_range_faults); ``leak`` bench in both ranges.
    * - 29
      - No T_probe fitted the first rule, because the normal ground phase on ff grows long at the hand-over.

@@ -6,6 +6,7 @@ snap internal
 set switch_w 0.42
 set width_n_l 4
 set width_p_l 0.5
+set keeper_w 2.1
 set keeper_l 1
 set hold_l 4
 set pull_w 5
@@ -80,7 +81,7 @@ place sky130_fd_pr__nfet_g5v0d10v5 xmwn 0 $width_n_y w $switch_w l $width_n_l to
 # Place the hvt PMOS in one n-well, gates contacted above
 # XMWJ sits over XMWN with their sense diffusions in line. Its ring's right side is drawn without
 # contacts, because the pull-up's ring contacts on the shared side fall on another pitch (licon.2).
-place sky130_fd_pr__pfet_01v8_hvt xmwj $keeper_x $pmos_y w $switch_w l $keeper_l botc 0 grc 0
+place sky130_fd_pr__pfet_01v8_hvt xmwj $keeper_x $pmos_y w $keeper_w l $keeper_l botc 0 grc 0
 place sky130_fd_pr__pfet_01v8_hvt xmpp $pull_x $pmos_y w $pull_w l $pull_l nf $pull_fingers botc 0
 
 # Place the thick-oxide XMWP right of the NMOS column, gate contacted below
@@ -93,7 +94,7 @@ set hold_mid [expr {$hold_bottom + $switch_w / 2.0}]
 set width_n_bottom [expr {$width_n_y + 0.965}]
 set width_n_mid [expr {$width_n_bottom + $switch_w / 2.0}]
 set p_bottom [expr {$pmos_y + 0.475}]
-set keeper_top [expr {$p_bottom + $switch_w}]
+set keeper_top [expr {$p_bottom + $keeper_w}]
 set pull_top [expr {$p_bottom + $pull_w}]
 set sense_x [stripe 0 $width_n_l 0 0.67]
 set wide_n_x [stripe 0 $width_n_l 1 0.67]

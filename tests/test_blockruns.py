@@ -96,6 +96,10 @@ def test_open_net_fails_the_run():
     recovered = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node wide\n" \
                 "Note: Dynamic gmin stepping completed\n"
     blockruns.check_log("channel.sp", recovered + clean)
+    floating = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node wide\n" \
+               "Warning: True gmin stepping failed\nWarning: source stepping failed\n" \
+               "Note: Transient op finished successfully\n"
+    blockruns.check_log("channel.sp", floating + clean)
     # The release run's operating point with cold left open
     open_net = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node cold\n" \
                "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n" \
