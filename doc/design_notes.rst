@@ -317,4 +317,6 @@ The balance then leaned to the p+ side on ss, with sense_leak_sweep at -0.38% at
 
 In the cold range the worst point was then -0.42% at -40 C on ff_hot (-0.17% at tt, +0.07% on ss_cold, same runs), outside the +-0.3% of the row cold_leak_sweep, and -0.16% at -30 C. The cause was gate-induced drain leakage of the thin-oxide PMOS devices whose gates sit at vdd while sense and the plate are low, where the cold range's ground phase carries only tens of femtoamperes. A thick-oxide plate precharge alone reached -0.337% (schematic, outside CI), and a thick-oxide precharge switch alone -0.066%, so the plate precharge stays hvt 5/1 um. The precharge switch is now a thick-oxide pfet_g5v0d10v5 of 1.2/1 um. At L = 0.5 um its channel leaked 0.7 to 1.7% of M1 at 125 C, and at 1 um about 0.2%. Its p+ junction leaks about a tenth of the hvt one, so the junction keeper grew from 0.42 to 2.1 um to carry the balance (1.91 um was not enough). A keeper inside the precharge cell with every terminal on sense put about 0.47% too much current into sense at 125 C even at 0.42 um, and was dropped. The precharge still settles within 0.62 us on ss_cold, and the kick at release fell from 3 to 7 mV to 0.7 to 1.3 mV.
 
-With the keeper widened, the range cell's ``plate`` bench stopped on ss_cold within its first 3 ns with "Timestep too small" at the plate precharge's drive, long before its edge. The deck at the earlier commit stopped the same way with RSENSE at 5.1 kOhm, or with a 1.1 ns step, so the start from the operating point was fragile, with wide held only by off devices. Gear integration, a maximum step of 2 ns and an rshunt of 1e15 Ohm did not help. The deck now starts every node from zero (``uic``); the nodes settle within tens of ns, long before the range changes at 0.5 us.
+With the keeper widened, the range cell's ``plate`` bench stopped on ss_cold within its first 3 ns with "Timestep too small" at the plate precharge's drive, long before its edge. The deck at the earlier commit stopped the same way with RSENSE at 5.1 kOhm, or with a 1.1 ns step, so the start from the operating point was fragile, with wide held only by off devices. Gear integration, a maximum step of 2 ns and an rshunt of 1e15 Ohm did not help. The deck now starts every node from zero (``uic``), and the nodes settle within tens of ns, long before the range changes at 0.5 us.
+
+With these cells the leak rows read, over tt, ss_cold and ff_hot: sense_leak_25 +0.020 to +0.025%, sense_leak_sweep +0.080 to +0.109%, cold_leak_sweep -0.064 to +0.066%, and junction_share 2.6 to 8.7% as before (`signoff sim signoff/tsense.toml leak --corner tt,ss_cold,ff_hot` on commit a1c9e6f). With the keeper dropped from schematic and layout, the model's error after the one-point trim is +15.2 C on ss_cold (planted fault keeper_dropped, `signoff sim` of the model bench on a patched copy).

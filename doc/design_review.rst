@@ -107,7 +107,7 @@ A second reading of the first circuit and of the revised plan found six more cas
    * - 17
      - At 125 C the precharge switch's p+ junction and M1's n+ drain each carried 7 to 12% of M1's channel current at Vgs = 0, and the net sense leak held only by their cancellation. The kit's junction models have no corner.
      - critical
-     - M1 is 2.5/0.5 um fingers (1.4 times the current of 1 um on the same drain), Cs grew to 1.42 pF to keep the discharge times, and the cold fingers' drains stay off sense. The 3% aim is not reached: three attempts are recorded in the design notes (section Junction share on sense).
+     - M1 is 2.5/0.5 um fingers (1.4 times the current of 1 um on the same drain), Cs grew to 1.42 pF to keep the discharge times, and the cold fingers' drains stay off sense. The precharge and width switches are thick oxide, and an hvt junction keeper on sense carries the p+ junction of the balance. The 3% aim is not reached: three attempts are recorded in the design notes (section Junction share on sense).
      - ``leak`` bench prints each junction's share (row junction_share, open in signoff/pending with its figure). The model figure with each junction scaled by 0.7 and 1.3 belongs to the model work in both ranges and is not built yet.
    * - 18
      - With vref absent both phases end together and the macro returned done with L near 0 and no fault.
