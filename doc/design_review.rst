@@ -102,7 +102,7 @@ A second reading of the first circuit and of the revised plan found six more cas
    * - 16
      - The whole sensor at -40 C on ss covers about 17 s at about 190 CPU seconds per simulated second, so CI ran 34 to 43 minutes against an aim of 30, and the extracted cells add nodes to every time point.
      - medium
-     - The run's time with the extracted cells is recorded in the README, and its cost is to be cut without loosening any check if it passes 60 minutes. In CI run 3 it took 39.5 minutes and the whole of CI 43 minutes, so no cut was needed. In CI run 4, with the model bench running three ngspice processes for each corner beside it, it took 51.8 minutes and the whole of CI 64 minutes. The model bench now takes a quarter of the cores, and in CI run 5 the -40 C run took 49.7 minutes and the whole of CI 65 minutes.
+     - The run's time with the extracted cells is recorded in the README, and its cost is to be cut without loosening any check if it passes 60 minutes. In CI run 3 it took 39.5 minutes and the whole of CI 43 minutes, so no cut was needed. In CI run 4, with the model bench running three ngspice processes for each corner beside it, it took 51.8 minutes and the whole of CI 64 minutes. The model bench now takes a quarter of the cores, and in CI run 5 the -40 C run took 49.7 minutes and the whole of CI 65 minutes. With the cold range the sensor converts at -40 C in about 1.8 s of phases on ss, and in CI run 6 (commit c929615) the whole of CI took 42 minutes and 192 CPU minutes.
      - CI prints its run time; the design notes keep the timed slice.
    * - 17
      - At 125 C the precharge switch's p+ junction and M1's n+ drain each carried 7 to 12% of M1's channel current at Vgs = 0, and the net sense leak held only by their cancellation. The kit's junction models have no corner.
