@@ -38,7 +38,7 @@ The first run of the ``monotonic`` bench printed the same L at all 21 temperatur
 Readout curve
 -------------
 
-The reading before trim uses T_K = c0 + c1/L + c2/L^2, fitted by least squares to L from the ``monotonic`` bench at the tt corner, 25 to 125 C in 5 C steps. ``make fit`` runs the bench and writes tsense/readout_curve.json, which records the points and the largest residual of the fit. The curve absorbs every error that is the same at all corners, so a reading at tt carries only the residual of the fit.
+The reading before trim uses T_K = c0 + c1/L + c2/L^2, fitted by least squares to L at the tt corner from the ``monotonic`` bench (normal range, 25 to 125 C in 5 C steps) and the ``monotonic_cold`` bench (cold range, -40 to 20 C). ``make fit`` runs both benches in one ``signoff sim`` and writes tsense/readout_curve.json, with the view that signoff reported, which records the points and the largest residual of the fit. The curve absorbs every error that is the same at all corners, so a reading at tt carries only the residual of the fit.
 
 Controller in d_cosim
 ---------------------
@@ -180,7 +180,7 @@ The following failures were met on the way, each in a `signoff sim` run at tt un
 * The 0.42 um bins of the thin-oxide NMOS leak 1 to 3% of M1's current at Vgs = 0 at 25 C, whatever their length from 1 to 8 um (schematic scan of the bins against a 5/0.5 um M1, outside CI). As the off width switch in the normal range this was 1.8% at 25 C in the `leak` bench. The width switch and the plate hold are now thick-oxide 0.42/4 um devices, which leak below 0.03%. The width switch's share at 25 C was then -0.03 to -0.18% (schematic `leak` runs at the three corners), and its PMOS later became thick oxide as well (see Leakage of the width switch and the precharge switch).
 * With that, the two ranges read 0.38 C apart at 10 and 20 C at tt (`ranges` bench, schematic of the leakage and range cells).
 * A stack of two PMOS (pre_n and the range) for the plate precharge left a node between them that no device held in the normal range. Operating points then failed at the enable edge in the `ranges` bench ("Timestep too small"). The plate precharge is now one PMOS whose gate comes from a NAND of the range and the inverted pre_n in the core.
-* At -40 C the 0.42 um hvt PMOS bins, gate at vdd and drain near vthr, pass 3 to 140 fA into their drain (ss to ff, 1.62 to 1.98 V), against a cold-range ground-phase current of about 100 fA on ss. A 5/1 um hvt device passes 0.6 to 5 fA, so the plate precharge is 5/1 um, and the precharge switch went from 1.7/1 to 1.26/2 um (13 to 20 fA at -40 C on ff), and later to 1.2/2 um.
+* At -40 C the 0.42 um hvt PMOS bins, gate at vdd and drain near vthr, pass 3 to 140 fA into their drain (ss to ff, 1.62 to 1.98 V), against a cold-range ground-phase current of about 100 fA on ss. A 5/1 um hvt device passes 0.6 to 5 fA, so the plate precharge is 5/1 um, and the precharge switch went from 1.7/1 to 1.26/2 um (13 to 20 fA at -40 C on ff), and later to 1.2/2 um, before it became a thick-oxide device (see Leakage of the width switch and the precharge switch).
 * The controller's smoke deck lost about a third of the 100 kHz cycles of its d_osc clock in long phases, because the solver took steps far longer than a clock period. The deck now limits the step to 100 us. The sensor bench already limits it to 10 us.
 
 Probe limit
@@ -287,7 +287,7 @@ Each junction on sense should carry at most 3% of M1's channel current at Vgs = 
      - 3.1 / 0.9 / 0.2%
      - fast-to-slow current ratio of 20 at 125 C against 3, which the conversion-time and delay-margin rows can't both hold
 
-Wider fingers at 0.5 um reach 6.9% on ss at 7 um. The row junction_share therefore stays open with the drawn cell's figure from the sign-off run, and the precharge switch is matched to the sum of the n+ drains less the junction keeper's p+ drain, so that the net sense leak still cancels.
+Wider fingers at 0.5 um reach 6.9% on ss at 7 um. The row junction_share therefore stays open with the drawn cell's figure from the sign-off run, and the junction keeper's p+ drain, with the smaller junction of the thick-oxide precharge switch, is matched to the sum of the n+ drains, so that the net sense leak still cancels.
 
 Trip point sweep of the cold bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -299,7 +299,7 @@ Two more faults of the sweep were found on the way. The discharge's save list st
 Model block runs on the cold-range cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The release deck of the model bench left the core's new cold pin open, so in the operating point cold floated ("singular matrix: check node cold"), and the plate and width switches sat at undefined levels. The release kick came out at 100 to 165 mV and the idle supply current at 2 to 17 uA, and at 1.8 V the discharge started at 1.94 V, above the top of the sense grid, so the model stopped. The deck now holds cold low through 1 kOhm, as the core benches do, and the kick is 3.1 to 8.0 mV over the corners, supplies and temperatures, inside the grid's 30 mV margin. The channel, capacitance and gate decks had tied wide and the bottom plate to vss. They now place the range cell as the core does, in the normal range, which moves the sense current of the channel deck by at most 1e-4 of M1's current (125 C, gate at -0.5 V). A block run now fails when a singular matrix is followed by failed source stepping, which is what an open net gives.
+The release deck of the model bench left the core's new cold pin open, so in the operating point cold floated ("singular matrix: check node cold"), and the plate and width switches sat at undefined levels. The release kick came out at 100 to 165 mV and the idle supply current at 2 to 17 uA, and at 1.8 V the discharge started at 1.94 V, above the top of the sense grid, so the model stopped. The deck now holds cold low through 1 kOhm, as the core benches do, and the kick is 3.1 to 8.0 mV over the corners, supplies and temperatures, inside the grid's 30 mV margin. The channel, capacitance and gate decks had tied wide and the bottom plate to vss. They now place the range cell as the core does, in the normal range, which moves the sense current of the channel deck by at most 1e-4 of M1's current (125 C, gate at -0.5 V). A block run now fails when a singular matrix is followed by failed source stepping, which is what an open net gives. Once the width switch was thick oxide at both devices, wide in the channel deck (gate at -0.5 V) was held only by off devices, and that check stopped the model bench on "singular matrix: check node wide" at every corner, although the transient operating point then settled it. wide is exempt from the check, because its level moves sense only through the off width switch, far below abstol. The three corners then ran through (`signoff sim signoff/tsense.toml model --corner tt,ss_cold,ff_hot` on commit a1c9e6f).
 
 Operating points of the cold-range leak sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
