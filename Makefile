@@ -45,9 +45,10 @@ signoff: rtl layout
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: test pending signoff
+# CI runs the README's first command, make convert, before the sign-off
+check: test convert pending signoff
 
-# Convert once at the typical corner with the controller in the loop, then summarise
+# Convert at the typical corner with the controller in the loop, then summarise the 27 C run
 CONVERT_OUT := build/convert
 
 convert: rtl layout

@@ -128,11 +128,11 @@ Records made outside CI, on the drawn cells of commit a296fdf (before the cold r
 
 You need the SKY130 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout and the sign-off tool `signoff` on the PATH. `signoff` judges the design against the specification's limits; only its last line `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
-Convert once at the typical corner with the controller in the loop. The run ends with a summary of both discharge times and counts, L, the reading, under_range and fault:
+Convert once at the typical corner with the controller in the loop. The run ends with a summary of the probe and both phases, each with its time and its range (normal or cold), the counts, L, the reading, under_range and fault:
 
     make convert
 
-Run the project's tests and the whole sign-off, as CI does:
+Run the project's tests, `make convert` and the whole sign-off, as CI does:
 
     make check
 
