@@ -3,7 +3,7 @@
 .include $ROOT/ip/tsense_core.spice
 
 * Core
-XCORE vdd_dut 0 vref_dut en pre_n sel_bias cold trim0 trim1 trim2 trim3 trim4 cmp_out tsense_core
+XCORE vdd_dut 0 vref_dut en pre_n sel_bias cold rst_n trim0 trim1 trim2 trim3 trim4 cmp_out tsense_core
 
 * Loads of cmp_out: the controller's synchroniser input and its route
 XLOAD_P load_out cmp_out vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -30,6 +30,12 @@ RSEL sel_src sel_bias 1k
 * The range changes at 40 us, inside the precharge, as the controller changes it in Settle
 VCOLD cold_src 0 PWL(0 0 40u 0 40.01u {range_level * vsup})
 RCOLD cold_src cold 1k
+
+* Mirror reset released before the run
+* The operating point then holds the replica mirror as it stands long after reset. The wait
+* after a release is the power-up bench's.
+VRST rst_src 0 {vsup}
+RRST rst_src rst_n 1k
 
 * Trim code
 VT0 t0_src 0 {vsup * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}

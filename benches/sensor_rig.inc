@@ -3,7 +3,7 @@
 .include $ROOT/ip/tsense_core.spice
 
 * Core
-XCORE vdd_dut 0 vref_dut en pre_n sel_bias cold trim0 trim1 trim2 trim3 trim4 cmp_out tsense_core
+XCORE vdd_dut 0 vref_dut en pre_n sel_bias cold rst_n trim0 trim1 trim2 trim3 trim4 cmp_out tsense_core
 
 * Supply and reference
 VDD vdd_dut 0 {vdd}
@@ -65,6 +65,12 @@ REN_DRIVE en_drive en 1k
 RPRE_DRIVE pre_n_drive pre_n 1k
 RSEL_DRIVE sel_bias_drive sel_bias 1k
 RCOLD_DRIVE cold_drive cold 1k
+
+* Mirror reset released before the run
+* The operating point then holds the replica mirror as it stands long after reset. The wait
+* after a release is the power-up bench's.
+VRST rst_src 0 {vdd}
+RRST rst_src rst_n 1k
 
 * Flags for readback
 aflags [under_range_d fault_d done_d range_d] [under_range fault done range] readback_bridge

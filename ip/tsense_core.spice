@@ -1,5 +1,5 @@
 * Leakage-ratio temperature sensor core
-.subckt tsense_core vdd vss vref en pre_n sel_bias cold trim0 trim1 trim2 trim3 trim4 cmp_out
+.subckt tsense_core vdd vss vref en pre_n sel_bias cold rst_n trim0 trim1 trim2 trim3 trim4 cmp_out
 
 * Input buffers
 * two minimum inverters each: the core sees sharp, local edges whatever the route from the controller
@@ -7,6 +7,7 @@ XBUF_EN en en_b vdd vss tsense_core_buffer
 XBUF_PRE pre_n pre_b vdd vss tsense_core_buffer
 XBUF_SEL sel_bias sel_b vdd vss tsense_core_buffer
 XBUF_COLD cold cold_b vdd vss tsense_core_buffer
+XBUF_RST rst_n rst_b vdd vss tsense_core_buffer
 XINV_COLD cold_b cold_nb vdd vss tsense_core_inverter
 XINV_PRE pre_b pre_ib vdd vss tsense_core_inverter
 XNAND_PLATE cold_b pre_ib plate_pre_nb vdd vss tsense_core_nand
@@ -17,9 +18,10 @@ XBUF_T3 trim3 trim3_b vdd vss tsense_core_buffer
 XBUF_T4 trim4 trim4_b vdd vss tsense_core_buffer
 
 * Blocks
-XLEAK sense gate plate wide vss tsense_leak
-XRANGE sense wide plate cold_b cold_nb plate_pre_nb vdd vss tsense_range
-XPRE sense pre_b vdd tsense_precharge
+XLEAK sense gate plate wide mirror vss tsense_leak
+XRANGE sense wide plate mirror mirror cold_b cold_nb plate_pre_nb vdd vss tsense_range
+XPRE sense pre_b mirror vdd tsense_precharge
+XMIRROR mirror sense rst_b vdd tsense_mirror
 XMUX gate vbias sel_b vdd vss tsense_gate_mux
 XDIV vref en_b trim0_b trim1_b trim2_b trim3_b trim4_b vbias vthr vdd vss tsense_divider
 XCMP sense vthr en_b cmp_out vdd vss tsense_comparator
@@ -40,6 +42,9 @@ CW_PLATE plate vss 3f
 CW_COLD cold_b vss 4f
 CW_COLDN cold_nb vss 4f
 CW_PLATE_PRE plate_pre_nb vss 3f
+* mirror joins the twins in the leakage, range and precharge cells to the mirror beside them
+CW_MIRROR mirror vss 3f
+CW_RST rst_b vss 4f
 CW_TRIM0 trim0_b vss 3f
 CW_TRIM1 trim1_b vss 3f
 CW_TRIM2 trim2_b vss 3f

@@ -1,5 +1,5 @@
 * Leakage device
-.subckt tsense_leak sense gate plate wide vss
+.subckt tsense_leak sense gate plate wide mirror vss
 
 * M1, two fingers on one drain
 * L = 0.5 um: 1.4 times the channel current of L = 1 um at Vgs = 0 and 125 C for the same drain,
@@ -7,6 +7,13 @@
 * shared drain: halves the n+ junction on sense (0.725 um2), the leakage that does not follow Vgs
 XM1A sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ 2.5/0.5 um finger: with Cs, sets t_gnd near 55 ms on ss at 85 C and t_bias near 0.37 ms on ff at 125 C
 XM1B sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ second finger on the shared drain, halving the n+ junction on sense
+
+* Twin of M1's drain
+* M1's drain is the inner diffusion shared by its two fingers, and a finger with no channel path
+* has two outer diffusions, each with a field edge that the inner one lacks. At W = 1.43 um the
+* twin's two outer diffusions carry exactly twice M1's drain junction in the kit, whose area and
+* edge terms share one temperature law, so the mirror's 2:1 ratio returns M1's drain current.
+XM1T mirror vss mirror vss sky130_fd_pr__nfet_01v8_lvt W=1.43 L=0.5 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ gate and body at vss with both diffusions on mirror: junction only, drawn beside M1's drain in the same orientation
 
 * Cold-range width
 * The same finger as M1, so the slope factor and the log-ratio are those of M1. Their drains sit on

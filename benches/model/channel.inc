@@ -1,14 +1,18 @@
 * Leakage device and precharge switch: sense current against gate, sense and temperature
 
 * Leakage device with the precharge switch off
-XLEAK sense gate plate wide 0 tsense_leak
-XPRE sense pre_n vdd_dut tsense_precharge
+XLEAK sense gate plate wide mirror 0 tsense_leak
+XPRE sense pre_n mirror vdd_dut tsense_precharge
 
 * Range switches in the normal range: width switch off, plate held at vss, plate precharge off
 * wide gets its own node, held only by the cold-range fingers, as in the core.
-XRANGE sense wide plate cold cold_n plate_pre_n vdd_dut 0 tsense_range
+XRANGE sense wide plate mirror mirror cold cold_n plate_pre_n vdd_dut 0 tsense_range
 CW_WIDE wide 0 3f $ the core's estimated wide wire
 CW_PLATE plate 0 3f $ the core's estimated plate wire
+
+* Replica mirror, released, with every twin on its input
+XMIRROR mirror sense vdd_dut vdd_dut tsense_mirror
+CW_MIRROR mirror 0 3f $ the core's estimated mirror wire
 VCOLD cold_src 0 0
 RCOLD cold_src cold 1k
 VCOLDN cold_n_src 0 {supply}
