@@ -95,6 +95,12 @@ VTWIN_RANGE_N_JUNCTION mirror_junction range_twin_n_junction 0
 VTWIN_RANGE_P_JUNCTION mirror_junction range_twin_p_junction 0
 VTWIN_PRE_JUNCTION mirror_junction pre_twin_junction 0
 
+* Short run
+* With short_sweep = 1 the deck runs the normal range once, at the temperature of its row (125 C),
+* for the rows judged over mismatch samples.
+.param short_sweep = 0
+.csparam short_run = {short_sweep}
+
 * Iteration limit of a DC sweep point
 * Raised from 50 because, at -40 and -30 C, points of the cold sweeps otherwise fell back to
 * gmin stepping, whose "true gmin stepping completed" at 1.38 V returned an off-current of 15 pA.
@@ -111,16 +117,21 @@ let worst = 0
 let worst_temp = 0
 let broken = 0
 let index = 0
+if short_run > 0
+  let index = 10
+end
 while index < 11
   reset
   let run_temp = normal_temps[index]
-  option temp = $&run_temp
+  if short_run eq 0
+    option temp = $&run_temp
+  end
 
   * Set the current tolerance after each reset
-  * At 1e-18 A every point of the sweeps at 25 C and below failed to converge on the mirror's
-  * input, which then carries femtoamps or less near vdd, and fell back to a transient operating
-  * point. 1e-17 A stays below 1e-4 of the channel current of either range's fingers.
-  option abstol=1e-17
+  * At 1e-18 A, and at 1e-17 A on ff and fs, the sweeps at 25 C failed to converge on the
+  * mirror's input, which then carries femtoamps near vdd, and fell back to a transient operating
+  * point. 1e-16 A stays below 1e-4 of M1's current at Vgs = 0 at 25 C on every corner.
+  option abstol=1e-16
   echo "normal range at $&run_temp C"
   op
   set sweep = "$curplot"
@@ -265,8 +276,18 @@ let uncancelled_p = abs(pre_residual_pct) + abs(range_residual_pct)
 let mirror_channel_125 = input_share_pct
 let precharge_channel_125 = pre_channel_pct
 let width_channel_125 = range_channel_pct
-let net_pct_25 = net_pcts[0]
 let net_pct_125 = net_pcts[10]
+echo "net_pct_125 = $&net_pct_125"
+echo "junction_share_pct_125 = $&m1_drain_125"
+echo "uncancelled_n_pct_125 = $&uncancelled_n"
+echo "uncancelled_p_pct_125 = $&uncancelled_p"
+echo "precharge_channel_pct_125 = $&precharge_channel_125"
+echo "width_channel_pct_125 = $&width_channel_125"
+echo "mirror_channel_pct_125 = $&mirror_channel_125"
+
+* Run the rest unless the run is short
+if short_run eq 0
+let net_pct_25 = net_pcts[0]
 
 * Cold range from -40 to 25 C
 let cold_worst = 0
@@ -345,19 +366,13 @@ end
 
 * Print the figures
 echo "net_pct_25 = $&net_pct_25"
-echo "net_pct_125 = $&net_pct_125"
 echo "net_pct_worst = $&worst"
 echo "worst_temp_c = $&worst_temp"
-echo "junction_share_pct_125 = $&m1_drain_125"
-echo "uncancelled_n_pct_125 = $&uncancelled_n"
-echo "uncancelled_p_pct_125 = $&uncancelled_p"
-echo "precharge_channel_pct_125 = $&precharge_channel_125"
-echo "width_channel_pct_125 = $&width_channel_125"
 echo "mirror_channel_pct_85 = $&mirror_channel_85"
-echo "mirror_channel_pct_125 = $&mirror_channel_125"
 echo "cold_net_pct_worst = $&cold_worst"
 echo "cold_worst_temp_c = $&cold_worst_temp"
 let cold_mirror_shift = cold_released_25 - cold_held_25
 echo "cold_mirror_shift_pct_25 = $&cold_mirror_shift"
+end
 .endc
 .end

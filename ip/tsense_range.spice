@@ -7,16 +7,16 @@
 * that moves with the phase's current, and DIBL then sets the two ranges' log-ratios 1% apart.
 * Both devices are thick oxide. A thin-oxide PMOS with its gate at vdd passes gate-induced drain
 * leakage into sense in the normal range, 0.18% of M1 at 25 C on ff.
-XMWN sense cold wide vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ thick oxide, 0.42/4 um: off-current at Vgs = 0 below 0.03% of M1 at 25 C, where the thin-oxide 0.42 um bins leak 1 to 3%
-XMWP sense cold_n wide vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the upper part of the swing; thick oxide, 0.42/0.5 um: no measurable leakage into sense at 25 C, and a lower drop than the hvt 0.42/1 um device it replaces
+XMWN sense cold wide vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ thick oxide, 0.42/20 um: channel at Vgs = 0 below 0.05% of M1 at 125 C on every corner, where 0.42/4 um passed 0.58% on sf; its drop in the cold range stays below 1 mV
+XMWP sense cold_n wide vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the upper part of the swing; thick oxide, 0.42/1 um: channel near Vgs = 0 at the top of a normal-range swing below 0.03% of M1 at 125 C on fs, where 0.42/0.5 um passed 2%
 
 * Twins of the switch's sense diffusions
 * The same devices with both diffusions on the mirror input and their gates off, so each carries
 * twice the junction that its original puts on sense, of the same kind, and no channel current.
 * Their ports stay apart to the cell's edge, so that each kind can be metered, and the core joins
 * both to the mirror input.
-XMWNT mirror_n vss mirror_n vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ n+ twin of XMWN, drawn beside it
-XMWPT mirror_p vdd mirror_p vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ p+ twin of XMWP, drawn beside it
+XMWNT mirror_n vss mirror_n vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ n+ twin of XMWN, drawn beside it
+XMWPT mirror_p vdd mirror_p vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ p+ twin of XMWP, drawn beside it
 
 * Plate hold
 * Holds the bottom plate of Cs at vss in the normal range.
