@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all rtl layout test check signoff pending convert mismatch crossings pictures plots fit flow clean
 
-DRAWN := tsense_leak tsense_range tsense_precharge tsense_gate_mux tsense_comparator
+DRAWN := tsense_leak tsense_range tsense_precharge tsense_mirror tsense_gate_mux tsense_comparator
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: rtl layout
