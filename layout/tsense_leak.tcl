@@ -8,6 +8,7 @@ set finger_l 0.5
 set cold_fingers 24
 set cap_w 26.5
 set cap_l 26.5
+set twin_w 1.43
 
 # Convert um to internal units (5 nm)
 proc grid {value} {
@@ -38,11 +39,16 @@ set row_top [expr {$finger_w + 1.26}]
 set diff_bottom 0.785
 set diff_top [expr {$diff_bottom + $finger_w}]
 
+# Stack the twin on the row's top ring side
+set twin_diff_bottom [expr {$row_top + 0.475}]
+set twin_diff_top [expr {$twin_diff_bottom + $twin_w}]
+set twin_top [expr {$row_top + $twin_w + 1.26}]
+
 # Centre M1's drain under the top plate
 # The capacitor must stand 1.2 um clear of the metal3 on M1's drain (capm.2b, capm.11).
 set lift_y [expr {$diff_top - 0.55}]
 set cap_x 0
-set cap_y [expr {max($row_top + 0.4, $lift_y + 0.3 + 1.2)}]
+set cap_y [expr {max($twin_top + 0.4, $lift_y + 0.3 + 1.2)}]
 set sense_x [expr {$cap_x + 0.2 + $cap_w / 2.0}]
 set row_x [expr {$sense_x - 0.57 - $sense_index * $pitch}]
 
@@ -85,6 +91,23 @@ foreach layer {via1 via2 via3} {
 }
 rect metal3 [expr {$sense_x - 0.25}] [expr {$lift_y - 0.3}] [expr {$sense_x + 0.25}] [expr {$lift_y + 0.3}]
 
+# Place XM1T over M1's drain, gate contacted above
+# It is a device of its own in a ring that shares the row's top side, because a gate between a
+# mirror diffusion and a vss source in the row would conduct. That side keeps only the row's
+# contacts, since the twin's fall on another pitch (licon.2).
+set twin_x [expr {$sense_x - 0.57 - $pitch / 2.0}]
+box [grid $twin_x] [grid $row_top] [grid $twin_x] [grid $row_top]
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm1t w $twin_w l $finger_l nf 1 botc 0 gbc 0
+
+# Tie the twin's gate to its ring (vss)
+rect locali [expr {$sense_x - 0.085}] [expr {$twin_diff_top + 0.1}] [expr {$sense_x + 0.085}] $twin_top
+
+# Join the twin's diffusions below its gate
+set twin_left [expr {$twin_x + 0.57}]
+set twin_right [expr {$twin_left + $pitch}]
+set mirror_y [expr {$twin_diff_bottom + 0.15}]
+rect metal1 [expr {$twin_left - 0.115}] [expr {$mirror_y - 0.15}] [expr {$twin_right + 0.115}] [expr {$mirror_y + 0.15}]
+
 # Run sense on metal4 into the top plate
 rect metal4 [expr {$sense_x - 0.3}] [expr {$lift_y - 0.3}] [expr {$sense_x + 0.3}] [expr {$cap_y + 1.0}]
 
@@ -98,8 +121,9 @@ pin gate metal1 2 $gate_left 0.395 [expr {$gate_left + 1.0}] 0.625
 set plate_x [expr {$cap_x + $cap_w + 0.5}]
 pin plate metal3 3 $plate_x [expr {$cap_y + 1.0}] [expr {$plate_x + 0.5}] [expr {$cap_y + 2.0}]
 pin wide metal2 4 $wide_left [expr {$wide_y - 0.15}] [expr {$wide_left + 1.0}] [expr {$wide_y + 0.15}]
+pin mirror metal1 5 [expr {$twin_left - 0.115}] [expr {$mirror_y - 0.15}] [expr {$twin_right + 0.115}] [expr {$mirror_y + 0.15}]
 set x [stripe 0]
-pin vss metal1 5 [expr {$x - 0.115}] [expr {$diff_bottom + 0.8}] [expr {$x + 0.115}] [expr {$diff_bottom + 1.4}]
+pin vss metal1 6 [expr {$x - 0.115}] [expr {$diff_bottom + 0.8}] [expr {$x + 0.115}] [expr {$diff_bottom + 1.4}]
 
 # Write the cell
 gds write ../tsense_leak.gds
