@@ -6,8 +6,6 @@ snap internal
 set switch_w 0.42
 set width_n_l 4
 set width_p_l 0.5
-set keeper_w 2.1
-set keeper_l 1
 set hold_l 4
 set pull_w 5
 set pull_l 1
@@ -67,10 +65,11 @@ proc stripe {x l index {offset 0.57}} {
 set hv_h [expr {$switch_w + 1.62}]
 set hv_w [expr {1.63 + max($width_n_l, $hold_l)}]
 set width_n_y $hv_h
+set twin_n_x [expr {-(1.63 + $width_n_l) - 0.05}]
 set pmos_y [expr {2 * $hv_h + 0.145 + 0.825 + 0.27}]
-set keeper_x 0.1
-set pull_x [expr {$keeper_x + 1.43 + $keeper_l}]
-set width_p_x 7.2
+set pull_x 2.53
+set twin_p_x 7.2
+set width_p_x [expr {$twin_p_x + 1.63 + $width_p_l}]
 set low_track [expr {2 * $hv_h + 0.4}]
 set jog_plate [expr {$low_track + 0.4}]
 
@@ -78,14 +77,18 @@ set jog_plate [expr {$low_track + 0.4}]
 place sky130_fd_pr__nfet_g5v0d10v5 xmh 0 0 w $switch_w l $hold_l topc 0
 place sky130_fd_pr__nfet_g5v0d10v5 xmwn 0 $width_n_y w $switch_w l $width_n_l topc 0
 
-# Place the hvt PMOS in one n-well, gates contacted above
-# XMWJ sits over XMWN with their sense diffusions in line. Its ring's right side is drawn without
-# contacts, because the pull-up's ring contacts on the shared side fall on another pitch (licon.2).
-place sky130_fd_pr__pfet_01v8_hvt xmwj $keeper_x $pmos_y w $keeper_w l $keeper_l botc 0 grc 0
+# Place XMWNT left of XMWN, next to XMWN's sense diffusion
+# Its ring's right side overlaps XMWN's left side 0.05 um off, which brings the two hvntm shapes
+# apart to 0.7 um (hvntm.2). That side is drawn without contacts, so none land beside XMWN's.
+place sky130_fd_pr__nfet_g5v0d10v5 xmwnt $twin_n_x $width_n_y w $switch_w l $width_n_l topc 0 grc 0
+
+# Place the hvt pull-up, gate contacted above
 place sky130_fd_pr__pfet_01v8_hvt xmpp $pull_x $pmos_y w $pull_w l $pull_l nf $pull_fingers botc 0
 
-# Place the thick-oxide XMWP right of the NMOS column, gate contacted below
-# Its n-well stands 0.95 um clear of the NMOS ring's tap, and its hvi 0.765 um from the column's.
+# Place the thick-oxide PMOS right of the NMOS column, gates contacted below
+# XMWPT comes first, so that it faces XMWP's sense diffusion across their shared ring side. Its
+# n-well stands 0.95 um clear of the NMOS ring's tap, and its hvi 0.765 um from the column's.
+place sky130_fd_pr__pfet_g5v0d10v5 xmwpt $twin_p_x 0 w $switch_w l $width_p_l topc 0
 place sky130_fd_pr__pfet_g5v0d10v5 xmwp $width_p_x 0 w $switch_w l $width_p_l topc 0
 
 # Set the diffusion levels and columns
@@ -94,35 +97,27 @@ set hold_mid [expr {$hold_bottom + $switch_w / 2.0}]
 set width_n_bottom [expr {$width_n_y + 0.965}]
 set width_n_mid [expr {$width_n_bottom + $switch_w / 2.0}]
 set p_bottom [expr {$pmos_y + 0.475}]
-set keeper_top [expr {$p_bottom + $keeper_w}]
 set pull_top [expr {$p_bottom + $pull_w}]
 set sense_x [stripe 0 $width_n_l 0 0.67]
 set wide_n_x [stripe 0 $width_n_l 1 0.67]
-set keeper_source_x [stripe $keeper_x $keeper_l 1]
 set sense_p_x [stripe $width_p_x $width_p_l 0 0.67]
 set wide_p_x [stripe $width_p_x $width_p_l 1 0.67]
 set hold_source_x [stripe 0 $hold_l 0 0.67]
 set hold_drain_x [stripe 0 $hold_l 1 0.67]
 set plate_x [stripe $pull_x $pull_l 1]
 set side_x [expr {$hv_w - 0.28}]
+set twin_n_left [stripe $twin_n_x $width_n_l 0 0.67]
+set twin_n_right [stripe $twin_n_x $width_n_l 1 0.67]
+set twin_p_left [stripe $twin_p_x $width_p_l 0 0.67]
+set twin_p_right [stripe $twin_p_x $width_p_l 1 0.67]
 
-# Run sense straight up from XMWN to XMWJ, and tie the XMWJ gate to it
-wire $sense_x $width_n_mid $sense_x [expr {$keeper_top - 0.115}]
-set keeper_gate_y [expr {$keeper_top + 0.32}]
-rect metal1 [expr {$sense_x - 0.115}] [expr {$keeper_top - 0.115}] [expr {$sense_x + 0.35}] [expr {$keeper_gate_y + 0.16}]
-
-# Run wide up from XMWN
+# Run sense and wide up from XMWN
+set sense_track [expr {$low_track + 0.57}]
 set wide_track 4.0
+wire $sense_x $width_n_mid $sense_x $sense_track
 wire $wide_n_x $width_n_mid $wide_n_x $wide_track
 
-# Take the XMWJ source down to the NMOS ring (vss)
-set ring_top 4.08
-wire $keeper_source_x $ring_top $keeper_source_x [expr {$p_bottom + 0.115}]
-contact mcon 0.17 $keeper_source_x $ring_top
-rect metal1 [expr {$keeper_source_x - 0.145}] [expr {$ring_top - 0.145}] [expr {$keeper_source_x + 0.145}] [expr {$ring_top + 0.145}]
-
 # Take sense and wide over to XMWP on metal2
-set sense_track [expr {$low_track + 0.57}]
 set p_diff_mid 1.225
 drop $sense_x $sense_track
 drop $sense_p_x $sense_track
@@ -133,8 +128,8 @@ drop $wide_p_x $wide_track
 wire $wide_p_x $p_diff_mid $wide_p_x $wide_track
 rect metal2 [expr {$wide_n_x - 0.16}] [expr {$wide_track - 0.15}] [expr {$wide_p_x + 0.16}] [expr {$wide_track + 0.15}]
 
-# Tie the XMWP ring to the hvt ring on local interconnect, so its n-well sits at vdd
-set ring_x [expr {$width_p_x - 0.085}]
+# Tie the thick-oxide PMOS ring to the hvt ring on local interconnect, so its n-well sits at vdd
+set ring_x [expr {$twin_p_x - 0.085}]
 set tie_y [expr {$pmos_y - 0.02}]
 rect locali $ring_x 2.0 [expr {$ring_x + 0.17}] [expr {$tie_y + 0.17}]
 rect locali 4.9 $tie_y [expr {$ring_x + 0.17}] [expr {$tie_y + 0.17}]
@@ -160,6 +155,18 @@ set pull_gate_left [expr {$pull_x + 0.735}]
 set pull_gate_right [expr {$pull_x + 0.695 + $pull_l + ($pull_fingers - 1) * ($pull_l + 0.29)}]
 rect metal1 $pull_gate_left $pull_gate_y $pull_gate_right [expr {$pull_gate_y + 0.23}]
 
+# Join each twin's diffusions above its gate
+set mirror_n_y [expr {$width_n_bottom + $switch_w + 0.05}]
+rect metal1 [expr {$twin_n_left - 0.115}] [expr {$mirror_n_y - 0.15}] [expr {$twin_n_right + 0.115}] [expr {$mirror_n_y + 0.15}]
+set mirror_p_y [expr {$p_diff_mid + 0.26}]
+rect metal1 [expr {$twin_p_left - 0.13}] [expr {$mirror_p_y - 0.15}] [expr {$twin_p_right + 0.13}] [expr {$mirror_p_y + 0.15}]
+
+# Tie each twin's gate to its ring below
+set twin_n_gate_x [expr {$twin_n_x + 0.815 + $width_n_l / 2.0}]
+rect locali [expr {$twin_n_gate_x - 0.085}] $width_n_y [expr {$twin_n_gate_x + 0.085}] [expr {$width_n_y + 0.7}]
+set twin_p_gate_x [expr {$twin_p_x + 1.065}]
+rect locali [expr {$twin_p_gate_x - 0.085}] 0 [expr {$twin_p_gate_x + 0.085}] 0.7
+
 # Take cold_n from the XMH gate across to the XMWP gate, with a stub on the left for the pin
 set width_p_gate_x [expr {$width_p_x + 1.065}]
 set width_p_gate_y 0.695
@@ -176,12 +183,14 @@ set gap_bottom [expr {2 * $hv_h + 0.2}]
 pin sense metal1 1 [expr {$sense_x - 0.115}] $gap_bottom [expr {$sense_x + 0.115}] [expr {$gap_bottom + 0.4}]
 pin wide metal1 2 [expr {$wide_n_x - 0.115}] [expr {$wide_track - 0.6}] [expr {$wide_n_x + 0.115}] [expr {$wide_track - 0.2}]
 pin plate metal1 3 [expr {$side_x - 0.115}] [expr {$hold_mid + 0.5}] [expr {$side_x + 0.115}] [expr {$hold_mid + 1.0}]
-pin cold metal1 4 0.835 [expr {$width_n_y + 0.575}] [expr {0.795 + $width_n_l}] [expr {$width_n_y + 0.805}]
-pin cold_n metal2 5 -0.14 [expr {$hold_gate_y + 0.5}] 0.14 [expr {$hold_gate_y + 1.0}]
-pin plate_pre_n metal1 6 $pull_gate_left $pull_gate_y $pull_gate_right [expr {$pull_gate_y + 0.23}]
+pin mirror_n metal1 4 [expr {$twin_n_left - 0.115}] [expr {$mirror_n_y - 0.15}] [expr {$twin_n_right + 0.115}] [expr {$mirror_n_y + 0.15}]
+pin mirror_p metal1 5 [expr {$twin_p_left - 0.13}] [expr {$mirror_p_y - 0.15}] [expr {$twin_p_right + 0.13}] [expr {$mirror_p_y + 0.15}]
+pin cold metal1 6 0.835 [expr {$width_n_y + 0.575}] [expr {0.795 + $width_n_l}] [expr {$width_n_y + 0.805}]
+pin cold_n metal2 7 -0.14 [expr {$hold_gate_y + 0.5}] 0.14 [expr {$hold_gate_y + 1.0}]
+pin plate_pre_n metal1 8 $pull_gate_left $pull_gate_y $pull_gate_right [expr {$pull_gate_y + 0.23}]
 set x [stripe $pull_x $pull_l 0]
-pin vdd metal1 7 [expr {$x - 0.115}] $p_bottom [expr {$x + 0.115}] $pull_top
-pin vss metal1 8 [expr {$hold_source_x - 0.115}] $hold_bottom [expr {$hold_source_x + 0.115}] [expr {$hold_bottom + $switch_w}]
+pin vdd metal1 9 [expr {$x - 0.115}] $p_bottom [expr {$x + 0.115}] $pull_top
+pin vss metal1 10 [expr {$hold_source_x - 0.115}] $hold_bottom [expr {$hold_source_x + 0.115}] [expr {$hold_bottom + $switch_w}]
 
 # Write the cell
 gds write ../tsense_range.gds
