@@ -18,9 +18,9 @@ XBUF_T3 trim3 trim3_b vdd vss tsense_core_buffer
 XBUF_T4 trim4 trim4_b vdd vss tsense_core_buffer
 
 * Blocks
-XLEAK sense gate plate wide mirror vss tsense_leak
-XRANGE sense wide plate mirror mirror cold_b cold_nb plate_pre_nb vdd vss tsense_range
-XPRE sense pre_b mirror vdd tsense_precharge
+XLEAK sense gate plate wide mirror mirror vss tsense_leak
+XRANGE sense wide plate mirror mirror mirror mirror cold_b cold_nb plate_pre_nb vdd vss tsense_range
+XPRE sense pre_b mirror mirror vdd tsense_precharge
 XMIRROR mirror sense rst_b vdd tsense_mirror
 XMUX gate vbias sel_b vdd vss tsense_gate_mux
 XDIV vref en_b trim0_b trim1_b trim2_b trim3_b trim4_b vbias vthr vdd vss tsense_divider

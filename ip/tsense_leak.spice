@@ -1,5 +1,5 @@
 * Leakage device
-.subckt tsense_leak sense gate plate wide mirror vss
+.subckt tsense_leak sense gate plate wide mirror twin vss
 
 * M1, two fingers on one drain
 * L = 0.5 um: 1.4 times the channel current of L = 1 um at Vgs = 0 and 125 C for the same drain,
@@ -13,7 +13,9 @@ XM1B sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.7
 * has two outer diffusions, each with a field edge that the inner one lacks. At W = 1.43 um the
 * twin's two outer diffusions carry exactly twice M1's drain junction in the kit, whose area and
 * edge terms share one temperature law, so the mirror's 2:1 ratio returns M1's drain current.
-XM1T mirror vss mirror vss sky130_fd_pr__nfet_01v8_lvt W=1.43 L=0.5 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ gate and body at vss with both diffusions on mirror: junction only, drawn beside M1's drain in the same orientation
+* The twin's two diffusions leave the cell on two pins (mirror, twin), joined in the core. On one
+* net, Magic's extraction gives the source the whole net's area, 1.5 times the twin drawn.
+XM1T mirror vss twin vss sky130_fd_pr__nfet_01v8_lvt W=1.43 L=0.5 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ gate and body at vss with both diffusions on mirror: junction only, drawn beside M1's drain in the same orientation
 
 * Cold-range width
 * The same finger as M1, so the slope factor and the log-ratio are those of M1. Their drains sit on

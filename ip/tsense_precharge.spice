@@ -1,5 +1,5 @@
 * Precharge switch
-.subckt tsense_precharge sense pre_n mirror vdd
+.subckt tsense_precharge sense pre_n mirror twin vdd
 
 * Switch
 * Thick oxide, because a thin-oxide PMOS with its gate at vdd passes gate-induced drain leakage into
@@ -10,6 +10,8 @@ XMP sense pre_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=10 ad=0.348 as=0.34
 * Twin of the switch's drain
 * The same device with both diffusions on the mirror input and its gate off, so it carries twice the
 * p+ junction on sense and no channel current.
-XMPT mirror vdd mirror vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same geometry as XMP, drawn beside it in the same orientation
+* The twin's two diffusions leave the cell on two pins (mirror, twin), joined in the core. On one
+* net, Magic's extraction gives the source the whole net's area, 1.5 times the twin drawn.
+XMPT mirror vdd twin vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same geometry as XMP, drawn beside it in the same orientation
 
 .ends

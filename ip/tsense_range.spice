@@ -1,5 +1,5 @@
 * Range switches
-.subckt tsense_range sense wide plate mirror_n mirror_p cold cold_n plate_pre_n vdd vss
+.subckt tsense_range sense wide plate mirror_n twin_n mirror_p twin_p cold cold_n plate_pre_n vdd vss
 
 * Width switch
 * Joins the cold-range fingers to sense through a transmission gate, so that their drains follow sense
@@ -14,9 +14,10 @@ XMWP sense cold_n wide vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=
 * The same devices with both diffusions on the mirror input and their gates off, so each carries
 * twice the junction that its original puts on sense, of the same kind, and no channel current.
 * Their ports stay apart to the cell's edge, so that each kind can be metered, and the core joins
-* both to the mirror input.
-XMWNT mirror_n vss mirror_n vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ n+ twin of XMWN, drawn beside it
-XMWPT mirror_p vdd mirror_p vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ p+ twin of XMWP, drawn beside it
+* them all to the mirror input. Each twin's two diffusions leave on two pins, because on one net
+* Magic's extraction gives the source the whole net's area, 1.5 times the twin drawn.
+XMWNT mirror_n vss twin_n vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ n+ twin of XMWN, drawn beside it
+XMWPT mirror_p vdd twin_p vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ p+ twin of XMWP, drawn beside it
 
 * Plate hold
 * Holds the bottom plate of Cs at vss in the normal range.
