@@ -2,24 +2,24 @@ Sense node: current that does not follow the gate, in both ranges
 
 * Normal range, channel on
 * wide is held at vss, where the cold fingers at Vgs = 0 hold it in a normal-range phase.
-XLEAK_ON sense_on gate_on 0 0 mirror_on 0 tsense_leak
-XRANGE_ON sense_on 0 0 mirror_on mirror_on 0 vdd_dut vdd_dut vdd_dut 0 tsense_range
-XPRE_ON sense_on vdd_dut mirror_on vdd_dut tsense_precharge
+XLEAK_ON sense_on gate_on 0 0 mirror_on mirror_on 0 tsense_leak
+XRANGE_ON sense_on 0 0 mirror_on mirror_on mirror_on mirror_on 0 vdd_dut vdd_dut vdd_dut 0 tsense_range
+XPRE_ON sense_on vdd_dut mirror_on mirror_on vdd_dut tsense_precharge
 XMIRROR_ON mirror_on sense_on rst_normal vdd_dut tsense_mirror
 
 * Normal range, channel off
 * Each cell has its own meter on sense and on its twins, so every device is metered on its own.
-XLEAK_OFF leak_off gate_off 0 0 leak_twin_off 0 tsense_leak
-XRANGE_OFF range_off 0 0 range_twin_n_off range_twin_p_off 0 vdd_dut vdd_dut vdd_dut 0 tsense_range
-XPRE_OFF pre_off vdd_dut pre_twin_off vdd_dut tsense_precharge
+XLEAK_OFF leak_off gate_off 0 0 leak_twin_off leak_twin_off 0 tsense_leak
+XRANGE_OFF range_off 0 0 range_twin_n_off range_twin_n_off range_twin_p_off range_twin_p_off 0 vdd_dut vdd_dut vdd_dut 0 tsense_range
+XPRE_OFF pre_off vdd_dut pre_twin_off pre_twin_off vdd_dut tsense_precharge
 XMIRROR_OFF mirror_off mirror_out_off rst_normal vdd_dut tsense_mirror
 
 * Normal range, junctions alone
 * Every switch on sense has its gate 0.5 V past its rail, which cuts its channel and leaves its
 * junction. The difference from the channel-off group is each switch's channel current.
-XLEAK_JUNCTION leak_junction gate_off 0 0 leak_twin_junction 0 tsense_leak
-XRANGE_JUNCTION range_junction 0 0 range_twin_n_junction range_twin_p_junction gate_below gate_above vdd_dut vdd_dut 0 tsense_range
-XPRE_JUNCTION pre_junction gate_above pre_twin_junction vdd_dut tsense_precharge
+XLEAK_JUNCTION leak_junction gate_off 0 0 leak_twin_junction leak_twin_junction 0 tsense_leak
+XRANGE_JUNCTION range_junction 0 0 range_twin_n_junction range_twin_n_junction range_twin_p_junction range_twin_p_junction gate_below gate_above vdd_dut vdd_dut 0 tsense_range
+XPRE_JUNCTION pre_junction gate_above pre_twin_junction pre_twin_junction vdd_dut tsense_precharge
 XMIRROR_JUNCTION mirror_junction mirror_out_junction rst_normal vdd_dut tsense_mirror
 
 * Mirror held in reset
@@ -31,13 +31,13 @@ XMIRROR_HELD mirror_held mirror_out_held 0 vdd_dut tsense_mirror
 * With the channel off, wide is forced as well and its junctions are added. Left to the width
 * switch, whose devices are both below threshold in mid-swing at -40 C on ss, wide floated on
 * currents near gmin and the sweep failed.
-XLEAK_COLD_OFF sense_cold_off gate_off plate_cold_off wide_cold_off mirror_cold_off 0 tsense_leak
-XRANGE_COLD_OFF sense_cold_off wide_cold_off plate_cold_off mirror_cold_off mirror_cold_off vdd_dut 0 vdd_dut vdd_dut 0 tsense_range
-XPRE_COLD_OFF sense_cold_off vdd_dut mirror_cold_off vdd_dut tsense_precharge
+XLEAK_COLD_OFF sense_cold_off gate_off plate_cold_off wide_cold_off mirror_cold_off mirror_cold_off 0 tsense_leak
+XRANGE_COLD_OFF sense_cold_off wide_cold_off plate_cold_off mirror_cold_off mirror_cold_off mirror_cold_off mirror_cold_off vdd_dut 0 vdd_dut vdd_dut 0 tsense_range
+XPRE_COLD_OFF sense_cold_off vdd_dut mirror_cold_off mirror_cold_off vdd_dut tsense_precharge
 XMIRROR_COLD_OFF mirror_cold_off sense_cold_off rst_cold vdd_dut tsense_mirror
-XLEAK_COLD_ON sense_cold_on gate_on plate_cold_on wide_cold_on mirror_cold_on 0 tsense_leak
-XRANGE_COLD_ON sense_cold_on wide_cold_on plate_cold_on mirror_cold_on mirror_cold_on vdd_dut 0 vdd_dut vdd_dut 0 tsense_range
-XPRE_COLD_ON sense_cold_on vdd_dut mirror_cold_on vdd_dut tsense_precharge
+XLEAK_COLD_ON sense_cold_on gate_on plate_cold_on wide_cold_on mirror_cold_on mirror_cold_on 0 tsense_leak
+XRANGE_COLD_ON sense_cold_on wide_cold_on plate_cold_on mirror_cold_on mirror_cold_on mirror_cold_on mirror_cold_on vdd_dut 0 vdd_dut vdd_dut 0 tsense_range
+XPRE_COLD_ON sense_cold_on vdd_dut mirror_cold_on mirror_cold_on vdd_dut tsense_precharge
 XMIRROR_COLD_ON mirror_cold_on sense_cold_on rst_cold vdd_dut tsense_mirror
 
 * Gates and supply

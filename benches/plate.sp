@@ -1,7 +1,7 @@
 Range switches: bottom plate settling from ground to the supply
 
 * Switches under test, changed from the normal to the cold range at 0.5 us
-XRANGE sense wide plate vdd_dut vdd_dut cold cold_n plate_pre_n vdd_dut 0 tsense_range
+XRANGE sense wide plate vdd_dut vdd_dut vdd_dut vdd_dut cold cold_n plate_pre_n vdd_dut 0 tsense_range
 VCOLD cold_src 0 PWL(0 0 0.5u 0 0.501u {vdd})
 RCOLD cold_src cold 5k
 VCOLD_N cold_n_src 0 PWL(0 {vdd} 0.5u {vdd} 0.501u 0)

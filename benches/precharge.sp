@@ -1,7 +1,7 @@
 Precharge switch: sense settling from ground to the supply
 
 * Switch under test
-XPRE sense pre_n vdd_dut vdd_dut tsense_precharge
+XPRE sense pre_n vdd_dut vdd_dut vdd_dut tsense_precharge
 
 * Next stage on sense: the sense capacitor and both fingers of M1, channel off
 XLOAD_CS sense 0 sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5 MF=1 $ the 1.42 pF sense capacitor Cs, plate held at vss

@@ -29,7 +29,7 @@ rtrim4 trim4_src trim4 1k $ logic driver output
 Xmux gate vbias sel vdd_pin 0 tsense_gate_mux
 vsel sel_src 0 {vdd}
 rsel sel_src sel 1k $ logic driver output
-Xleak sense gate 0 0 vdd_pin 0 tsense_leak
+Xleak sense gate 0 0 vdd_pin vdd_pin 0 tsense_leak
 vsense sense_src 0 1.0
 rsense sense_src sense 1k $ sense held mid-discharge
 Xcmp sense vthr en cmp_out vdd_pin 0 tsense_comparator

@@ -1,8 +1,8 @@
 * Sense node: small-signal capacitance against sense level and temperature
 
 * Sense node as in the core, in a phase: switch off, gate at ground, comparator enabled
-XLEAK sense gate plate wide mirror 0 tsense_leak
-XPRE sense pre_n mirror vdd_dut tsense_precharge
+XLEAK sense gate plate wide mirror mirror 0 tsense_leak
+XPRE sense pre_n mirror mirror vdd_dut tsense_precharge
 XCMP sense vthr en cmp_out vdd_dut 0 tsense_comparator
 CW_SENSE sense 0 8f $ the core's estimated sense wire
 CLOAD_OUT cmp_out 0 30f $ synchroniser input and route to the controller
@@ -15,7 +15,7 @@ VSENSE sense 0 dc 1.0 ac 1
 
 * Range switches in the normal range: width switch off, plate held at vss, plate precharge off
 * wide gets its own node, held only by the cold-range fingers, as in the core.
-XRANGE sense wide plate mirror mirror cold cold_n plate_pre_n vdd_dut 0 tsense_range
+XRANGE sense wide plate mirror mirror mirror mirror cold cold_n plate_pre_n vdd_dut 0 tsense_range
 CW_WIDE wide 0 3f $ the core's estimated wide wire
 CW_PLATE plate 0 3f $ the core's estimated plate wire
 

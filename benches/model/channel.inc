@@ -1,12 +1,12 @@
 * Leakage device and precharge switch: sense current against gate, sense and temperature
 
 * Leakage device with the precharge switch off
-XLEAK sense gate plate wide mirror 0 tsense_leak
-XPRE sense pre_n mirror vdd_dut tsense_precharge
+XLEAK sense gate plate wide mirror mirror 0 tsense_leak
+XPRE sense pre_n mirror mirror vdd_dut tsense_precharge
 
 * Range switches in the normal range: width switch off, plate held at vss, plate precharge off
 * wide gets its own node, held only by the cold-range fingers, as in the core.
-XRANGE sense wide plate mirror mirror cold cold_n plate_pre_n vdd_dut 0 tsense_range
+XRANGE sense wide plate mirror mirror mirror mirror cold cold_n plate_pre_n vdd_dut 0 tsense_range
 CW_WIDE wide 0 3f $ the core's estimated wide wire
 CW_PLATE plate 0 3f $ the core's estimated plate wire
 

@@ -3,8 +3,8 @@
 * Divider with the multiplexer and M1 on vbias, the comparator on vthr
 XDIV vref_pin en trim0 trim1 trim2 trim3 trim4 vbias vthr vdd_dut 0 tsense_divider
 XMUX gate vbias sel vdd_dut 0 tsense_gate_mux
-XLEAK sense gate plate wide mirror 0 tsense_leak
-XPRE sense vdd_dut mirror vdd_dut tsense_precharge
+XLEAK sense gate plate wide mirror mirror 0 tsense_leak
+XPRE sense vdd_dut mirror mirror vdd_dut tsense_precharge
 XCMP sense vthr en cmp_out vdd_dut 0 tsense_comparator
 CW_GATE gate 0 4f $ the core's estimated gate wire
 CW_VBIAS vbias 0 6f $ the core's estimated vbias wire
@@ -36,7 +36,7 @@ RT4 t4_src trim4 1k
 
 * Range switches in the normal range: width switch off, plate held at vss, plate precharge off
 * wide gets its own node, held only by the cold-range fingers, as in the core.
-XRANGE sense wide plate mirror mirror cold cold_n plate_pre_n vdd_dut 0 tsense_range
+XRANGE sense wide plate mirror mirror mirror mirror cold cold_n plate_pre_n vdd_dut 0 tsense_range
 CW_WIDE wide 0 3f $ the core's estimated wide wire
 CW_PLATE plate 0 3f $ the core's estimated plate wire
 
