@@ -54,19 +54,21 @@ rect locali 0.07 $diff_bottom 0.7 $diff_top
 set twin_mid [expr {$twin_x + $ring_w / 2.0}]
 rect locali [expr {$twin_mid - 0.3}] 0 [expr {$twin_mid + 0.3}] 0.7
 
-# Join the twin's diffusions on metal2
+# Drop each of the twin's diffusions onto its own metal2 pad
 set twin_left [expr {$twin_x + $source_x}]
 set twin_right [expr {$twin_x + $drain_x}]
-drop $twin_left $diff_mid
-drop $twin_right $diff_mid
-rect metal2 [expr {$twin_left - 0.13}] [expr {$diff_mid - 0.16}] [expr {$twin_right + 0.13}] [expr {$diff_mid + 0.16}]
+foreach x [list $twin_left $twin_right] {
+    drop $x $diff_mid
+    rect metal2 [expr {$x - 0.13}] [expr {$diff_mid - 0.3}] [expr {$x + 0.13}] [expr {$diff_mid + 0.3}]
+}
 
 # Label the ports in the schematic's order
 set gate_y [expr {$diff_top + 0.205}]
 pin sense metal1 1 [expr {$drain_x - 0.115}] $diff_bottom [expr {$drain_x + 0.115}] $diff_top
 pin pre_n metal1 2 0.835 $gate_y [expr {$switch_l + 0.795}] [expr {$gate_y + 0.23}]
-pin mirror metal2 3 [expr {$twin_left - 0.13}] [expr {$diff_mid - 0.16}] [expr {$twin_right + 0.13}] [expr {$diff_mid + 0.16}]
-pin vdd metal1 4 0.555 $diff_bottom 0.785 $diff_top
+pin mirror metal2 3 [expr {$twin_right - 0.13}] [expr {$diff_mid - 0.3}] [expr {$twin_right + 0.13}] [expr {$diff_mid + 0.3}]
+pin twin metal2 4 [expr {$twin_left - 0.13}] [expr {$diff_mid - 0.3}] [expr {$twin_left + 0.13}] [expr {$diff_mid + 0.3}]
+pin vdd metal1 5 0.555 $diff_bottom 0.785 $diff_top
 
 # Write the cell
 gds write ../tsense_precharge.gds
