@@ -102,11 +102,10 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm1t w $twin_w l $finger_l nf
 # Tie the twin's gate to its ring (vss)
 rect locali [expr {$sense_x - 0.085}] [expr {$twin_diff_top + 0.1}] [expr {$sense_x + 0.085}] $twin_top
 
-# Join the twin's diffusions below its gate
+# Locate the twin's diffusions, each left on its own contact metal
 set twin_left [expr {$twin_x + 0.57}]
 set twin_right [expr {$twin_left + $pitch}]
 set mirror_y [expr {$twin_diff_bottom + 0.15}]
-rect metal1 [expr {$twin_left - 0.115}] [expr {$mirror_y - 0.15}] [expr {$twin_right + 0.115}] [expr {$mirror_y + 0.15}]
 
 # Run sense on metal4 into the top plate
 rect metal4 [expr {$sense_x - 0.3}] [expr {$lift_y - 0.3}] [expr {$sense_x + 0.3}] [expr {$cap_y + 1.0}]
@@ -121,9 +120,10 @@ pin gate metal1 2 $gate_left 0.395 [expr {$gate_left + 1.0}] 0.625
 set plate_x [expr {$cap_x + $cap_w + 0.5}]
 pin plate metal3 3 $plate_x [expr {$cap_y + 1.0}] [expr {$plate_x + 0.5}] [expr {$cap_y + 2.0}]
 pin wide metal2 4 $wide_left [expr {$wide_y - 0.15}] [expr {$wide_left + 1.0}] [expr {$wide_y + 0.15}]
-pin mirror metal1 5 [expr {$twin_left - 0.115}] [expr {$mirror_y - 0.15}] [expr {$twin_right + 0.115}] [expr {$mirror_y + 0.15}]
+pin mirror metal1 5 [expr {$twin_left - 0.115}] [expr {$mirror_y - 0.15}] [expr {$twin_left + 0.115}] [expr {$mirror_y + 0.15}]
+pin twin metal1 6 [expr {$twin_right - 0.115}] [expr {$mirror_y - 0.15}] [expr {$twin_right + 0.115}] [expr {$mirror_y + 0.15}]
 set x [stripe 0]
-pin vss metal1 6 [expr {$x - 0.115}] [expr {$diff_bottom + 0.8}] [expr {$x + 0.115}] [expr {$diff_bottom + 1.4}]
+pin vss metal1 7 [expr {$x - 0.115}] [expr {$diff_bottom + 0.8}] [expr {$x + 0.115}] [expr {$diff_bottom + 1.4}]
 
 # Write the cell
 gds write ../tsense_leak.gds
