@@ -59,10 +59,13 @@ foreach celsius -40 27 85 125
   option temp = $celsius
   option abstol=1e-16
 
-  * Integrate with Gear
+  * Integrate with Gear above 0 C
   * The trapezoidal rule left the release's 1 nA kick ringing in the meters at the picoamp level
-  * once the steps had grown to milliseconds.
-  option method=gear
+  * once the steps had grown to milliseconds. At -40 C, where the currents are femtoamps, Gear
+  * stopped on a timestep too small within the first microsecond, and the trapezoidal rule runs.
+  if $celsius gt 0
+    option method=gear
+  end
   let stop_time = 2
   if $celsius ge 125
     let stop_time = 0.2
@@ -83,7 +86,18 @@ foreach celsius -40 27 85 125
   end
   let band = 0.003 * abs(channel)
   if $celsius lt 0
-    let error = abs(i(vcold) - i(vcold)[length(time) - 1])
+    * Average each pair of neighbouring points
+    * The trapezoidal rule leaves a current of alternating sign in the meter, which the pairs cancel.
+    let current = i(vcold)
+    let points = length(time)
+    let smooth = current
+    let step = 0
+    while step < points - 1
+      let smooth[step] = (current[step] + current[step + 1]) / 2
+      let step = step + 1
+    end
+    let smooth[points - 1] = smooth[points - 2]
+    let error = abs(smooth - smooth[points - 1])
   else
     let error = abs(i(vnormal) - i(vsettled))
   end
