@@ -137,64 +137,80 @@ while index < 11
   set sweep = "$curplot"
   setplot const
   let top = {$sweep}.vdd_dut - 0.02
-  let points = floor((top - 0.4) / 0.02 + 1.5)
   set top_volts = "$&top"
 
-  * Sweep the channel, then the groups without one
-  dc VFORCE_ON 0.4 $top_volts 0.02
-  set sweep = "$curplot"
-  setplot const
-  let on_current = {$sweep}.vmeter_on#branch
-  dc VFORCE_OFF 0.4 $top_volts 0.02
-  set sweep = "$curplot"
-  setplot const
-  let leak_off = {$sweep}.vleak_off#branch
-  let range_off = {$sweep}.vrange_off#branch
-  let pre_off = {$sweep}.vpre_off#branch
-  let mirror_off = {$sweep}.vmirror_off#branch
-  let off_current = leak_off + range_off + pre_off + mirror_off
-  dc VFORCE_JUNCTION 0.4 $top_volts 0.02
-  set sweep = "$curplot"
-  setplot const
-  let leak_junction = {$sweep}.vleak_junction#branch
-  let range_junction = {$sweep}.vrange_junction#branch
-  let pre_junction = {$sweep}.vpre_junction#branch
-  let mirror_junction = {$sweep}.vmirror_junction#branch
-  let twin_leak = {$sweep}.vtwin_leak_junction#branch
-  let twin_range_n = {$sweep}.vtwin_range_n_junction#branch
-  let twin_range_p = {$sweep}.vtwin_range_p_junction#branch
-  let twin_pre = {$sweep}.vtwin_pre_junction#branch
-  dc VFORCE_HELD 0.4 $top_volts 0.02
-  set sweep = "$curplot"
-  setplot const
-  let mirror_held = {$sweep}.vmirror_held#branch
+  * Sweep again 10 mV higher if a point falls on a false solution
+  * Now and then one point of a sweep converges to a solution with microamps on sense (seen on
+  * the extracted cells at -20 C on ff and at 20 C on sf); the shifted sweep misses it.
+  let attempt = 0
+  let broken = 1
+  while attempt < 2
+    if broken ne 0
+      let start = 0.4 + 0.01 * attempt
+      let points = floor((top - start) / 0.02 + 1e-3) + 1
+      set start_volts = "$&start"
+      * Sweep the channel, then the groups without one
+      dc VFORCE_ON $start_volts $top_volts 0.02
+      set sweep = "$curplot"
+      setplot const
+      let on_current = {$sweep}.vmeter_on#branch
+      dc VFORCE_OFF $start_volts $top_volts 0.02
+      set sweep = "$curplot"
+      setplot const
+      let leak_off = {$sweep}.vleak_off#branch
+      let range_off = {$sweep}.vrange_off#branch
+      let pre_off = {$sweep}.vpre_off#branch
+      let mirror_off = {$sweep}.vmirror_off#branch
+      let off_current = leak_off + range_off + pre_off + mirror_off
+      dc VFORCE_JUNCTION $start_volts $top_volts 0.02
+      set sweep = "$curplot"
+      setplot const
+      let leak_junction = {$sweep}.vleak_junction#branch
+      let range_junction = {$sweep}.vrange_junction#branch
+      let pre_junction = {$sweep}.vpre_junction#branch
+      let mirror_junction = {$sweep}.vmirror_junction#branch
+      let twin_leak = {$sweep}.vtwin_leak_junction#branch
+      let twin_range_n = {$sweep}.vtwin_range_n_junction#branch
+      let twin_range_p = {$sweep}.vtwin_range_p_junction#branch
+      let twin_pre = {$sweep}.vtwin_pre_junction#branch
+      dc VFORCE_HELD $start_volts $top_volts 0.02
+      set sweep = "$curplot"
+      setplot const
+      let mirror_held = {$sweep}.vmirror_held#branch
 
-  * Check the sweeps
-  let channel = on_current - off_current
-  if length(on_current) ne points
-    let broken = 1
-  end
-  if length(off_current) ne points
-    let broken = 1
-  end
-  if length(mirror_junction) ne points
-    let broken = 1
-  end
-  if length(mirror_held) ne points
-    let broken = 1
-  end
-  if broken eq 0
-    let step = 1
-    while step < points - 1
-      let jump = channel[step] / sqrt(abs(channel[step - 1] * channel[step + 1]))
-      if channel[step] le 0
+      * Check the sweeps
+      let channel = on_current - off_current
+      let broken = 0
+      if length(on_current) ne points
         let broken = 1
       end
-      if abs(jump - 1) gt 0.02
+      if length(off_current) ne points
         let broken = 1
       end
-      let step = step + 1
+      if length(mirror_junction) ne points
+        let broken = 1
+      end
+      if length(mirror_held) ne points
+        let broken = 1
+      end
+      if broken eq 0
+        let step = 1
+        while step < points - 1
+          let jump = channel[step] / sqrt(abs(channel[step - 1] * channel[step + 1]))
+          if channel[step] le 0
+            let broken = 1
+          end
+          if abs(jump - 1) gt 0.02
+            let broken = 1
+          end
+          let step = step + 1
+        end
+      end
+      if broken ne 0
+        echo "note: normal-range sweep at $&run_temp C broken, swept again 10 mV higher"
+      end
     end
+    let attempt = attempt + 1
   end
   if broken ne 0
     echo "error: normal-range sweep at $&run_temp C broken or short"
@@ -256,7 +272,7 @@ while index < 11
     set sweep = "$curplot"
     setplot const
     let cold_off = {$sweep}.vmeter_cold_off#branch + {$sweep}.vplate_cold_off#branch + {$sweep}.vwide_cold_off#branch
-    if length(cold_off) ne points
+    if length(cold_off) ne floor((top - 0.4) / 0.02 + 1.5)
       echo "error: cold-range sweep with the mirror released at 25 C short"
       quit 1
     end
@@ -304,45 +320,63 @@ foreach celsius -40 -30 -20 -10 0 10 20 25
   set sweep = "$curplot"
   setplot const
   let top = {$sweep}.vdd_dut - 0.02
-  let points = floor((top - 0.4) / 0.02 + 1.5)
   set top_volts = "$&top"
 
-  * Sweep the channel, then the same cells with it off
-  dc VFORCE_COLD_ON 0.4 $top_volts 0.02
-  set sweep = "$curplot"
-  setplot const
-  let on_current = {$sweep}.vmeter_cold_on#branch + {$sweep}.vplate_cold_on#branch
-  dc VFORCE_COLD_OFF 0.4 $top_volts 0.02
-  set sweep = "$curplot"
-  setplot const
-  let sense_current = {$sweep}.vmeter_cold_off#branch
-  let plate_current = {$sweep}.vplate_cold_off#branch
-  let wide_current = {$sweep}.vwide_cold_off#branch
-  let off_current = sense_current + plate_current + wide_current
+  * Sweep again 10 mV higher if a point falls on a false solution
+  * Now and then one point of a sweep converges to a solution with microamps on sense (seen on
+  * the extracted cells at -20 C on ff and at 20 C on sf); the shifted sweep misses it.
+  let attempt = 0
+  let broken = 1
+  while attempt < 2
+    if broken ne 0
+      let start = 0.4 + 0.01 * attempt
+      let points = floor((top - start) / 0.02 + 1e-3) + 1
+      set start_volts = "$&start"
+      * Sweep the channel, then the same cells with it off
+      dc VFORCE_COLD_ON $start_volts $top_volts 0.02
+      set sweep = "$curplot"
+      setplot const
+      let on_current = {$sweep}.vmeter_cold_on#branch + {$sweep}.vplate_cold_on#branch
+      dc VFORCE_COLD_OFF $start_volts $top_volts 0.02
+      set sweep = "$curplot"
+      setplot const
+      let sense_current = {$sweep}.vmeter_cold_off#branch
+      let plate_current = {$sweep}.vplate_cold_off#branch
+      let wide_current = {$sweep}.vwide_cold_off#branch
+      let off_current = sense_current + plate_current + wide_current
 
-  * Check the sweeps
-  let channel = on_current - off_current
-  if length(on_current) ne points
-    let broken = 1
-  end
-  if length(off_current) ne points
-    let broken = 1
-  end
-  if broken eq 0
-    let step = 1
-    while step < points - 1
-      let jump = channel[step] / sqrt(abs(channel[step - 1] * channel[step + 1]))
-      if channel[step] le 0
+      * Check the sweeps
+      let channel = on_current - off_current
+      let broken = 0
+      if length(on_current) ne points
         let broken = 1
       end
-      if abs(jump - 1) gt 0.02
+      if length(off_current) ne points
         let broken = 1
       end
-      let step = step + 1
+      if broken eq 0
+        let step = 1
+        while step < points - 1
+          let jump = channel[step] / sqrt(abs(channel[step - 1] * channel[step + 1]))
+          if channel[step] le 0
+            let broken = 1
+          end
+          if abs(jump - 1) gt 0.02
+            let broken = 1
+          end
+          let step = step + 1
+        end
+      end
+      if broken ne 0
+        echo "note: cold-range sweep at $celsius C broken, swept again 10 mV higher"
+      end
     end
+    let attempt = attempt + 1
   end
   if broken ne 0
-    echo "error: cold-range sweep at $celsius C broken or short"
+    let cold_points = length(channel)
+    echo "error: cold-range sweep at $celsius C broken or short, $&cold_points points"
+    print channel
     quit 1
   end
 

@@ -15,7 +15,7 @@ XM1B sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.7
 * edge terms share one temperature law, so the mirror's 2:1 ratio returns M1's drain current.
 * The twin's two diffusions leave the cell on two pins (mirror, twin), joined in the core. On one
 * net, Magic's extraction gives the source the whole net's area, 1.5 times the twin drawn.
-XM1T mirror vss twin vss sky130_fd_pr__nfet_01v8_lvt W=1.43 L=0.5 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ gate and body at vss with both diffusions on mirror: junction only, drawn beside M1's drain in the same orientation
+XM1T mirror vss twin vss sky130_fd_pr__nfet_01v8_lvt W=1.43 L=0.5 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ gate and body at vss, diffusions on the mirror and twin pins: junction only, drawn over M1's drain in the same orientation
 
 * Cold-range width
 * The same finger as M1, so the slope factor and the log-ratio are those of M1. Their drains sit on
