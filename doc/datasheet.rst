@@ -91,6 +91,12 @@ Core, ``tsense_core`` (ip/tsense_core.spice):
    * - sel_bias
      - input
      - High drives the M1 gate to VBIAS, low drives it to ground
+   * - cold
+     - input
+     - High selects the cold range. It must change only while pre_n is low.
+   * - rst_n
+     - input
+     - Low holds the replica mirror off at vdd. Drive it from the system reset, so that it is released once after power-up and never with a conversion.
    * - trim0 to trim4
      - input
      - Trim code, trim0 is the least significant bit. Code 15 is the nominal VBIAS.
@@ -205,6 +211,8 @@ Operating conditions
      - 32
      -
      - MHz
+
+After rst_n is released, the replica mirror settles from its off side as its twins pull its input down. The sense node's current is then within 0.3% of M1's current at Vgs = 0 of its settled value after at most 69 ms at 85 C and 3.4 ms at 125 C, within 1 us at 27 C and within 0.4 ms at -40 C in the cold range (``powerup`` testbench of signoff/tsense_leak.toml on the extracted cells, five corners, sign-off run of commit e92ffb2 outside CI). You should wait 0.1 s after reset before the first conversion that is to meet the accuracy at 85 C and above.
 
 The reference is not generated inside the macro. It must come from the system at 1.2 V, and it draws about 1 uA while en is high (see `Electrical characteristics`_).
 

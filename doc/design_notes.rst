@@ -287,7 +287,24 @@ Each junction on sense should carry at most 3% of M1's channel current at Vgs = 
      - 3.1 / 0.9 / 0.2%
      - fast-to-slow current ratio of 20 at 125 C against 3, which the conversion-time and delay-margin rows can't both hold
 
-Wider fingers at 0.5 um reach 6.9% on ss at 7 um. The row junction_share therefore stays open with the drawn cell's figure from the sign-off run, and the junction keeper's p+ drain, with the smaller junction of the thick-oxide precharge switch, is matched to the sum of the n+ drains, so that the net sense leak still cancels.
+Wider fingers at 0.5 um reach 6.9% on ss at 7 um. The row junction_share therefore stays open with the drawn cell's figure from the sign-off run. The junction keeper that first balanced the n+ drains with a p+ drain is gone, and each junction is now cancelled by a twin of its own kind (section Replica mirror on sense).
+
+Replica mirror on sense
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The junction keeper balanced M1's n+ drain with an unlike p+ drain, and the kit's mixed corners broke that balance. Each junction on sense now has a twin of its own kind, with its gate off and no channel path, on the input of a thick-oxide PMOS mirror whose output is on sense. The twins are the precharge switch's drain (in the precharge cell), the width switch's two sense-side diffusions (in the range cell) and M1's drain (in the leakage cell). Each twin carries both diffusions of its device, twice the junction on sense, and the mirror returns half of its input (two input units against one output unit, in a dummy, input, output, input, dummy row of 4/16 um units). The mirror's own drains cancel in the same ratio. M1's drain is the inner diffusion between two fingers, which no finger with two outer diffusions can copy, so its twin is a 1.43/0.5 um finger whose two outer diffusions carry twice M1's drain in the kit, where area and edge currents share one temperature law. The core's rst_n holds the mirror off at vdd through a thick-oxide 0.42/4 um switch until the macro leaves reset.
+
+The leak bench meters each cell on sense and on its twins on its own, with every switch's channel cut in a second group by a gate 0.5 V past its rail. From these it gives the mirror's gain, what each cell's junctions leave after their twins' return (the uncancelled n+ and p+ shares), each switch's channel share and the mirror input's channel share. The width switch's two diffusions share one meter on sense, so what their twins leave is counted against both kinds.
+
+The following failures were met on the way.
+
+* The 1.2/1 um precharge switch passes 1.9 pA of channel current at Vgs = 0 at 125 C on fs, which no twin sees. At 1.2/10 um it passes 0.09 pA (0.04% of M1) and still settles sense within 6.9 us on ss at -40 C (schematic runs of the precharge bench and kit scans outside CI).
+* The width switch's thick-oxide 0.42/4 um NMOS passes 3.8 pA of channel current at Vgs = 0 at 125 C on sf (0.58% of M1), and its 0.42/0.5 um PMOS about 4.9 pA near the top of the swing on fs, which put the net at 125 C on fs_hot at +0.57%. The NMOS is now 0.42/20 um and the PMOS 0.42/1 um, with their twins, and the width switch's channel share at 125 C fell to 0.03% on fs_hot (schematic leak runs).
+* At abstol = 1e-18 A every point of the normal-range sweeps at 25 C failed to converge on the mirror's input, which then carries a few femtoamperes near vdd, and fell back to a transient operating point. The bench sets abstol to 1e-16 A for the normal range and 1e-17 A for the cold range, below 1e-4 of either range's channel current.
+* Below 25 C the mirror's input carries less than gmin across its junctions, and no DC solve settled it at any tolerance. The cold-range part of the bench holds every mirror in reset. At 25 C, where both solve, the cold groups also run with their mirrors released, and the two differ by 0.001 to 0.008% of the cold range's channel current (schematic runs at five corners).
+* On the extracted cells single points of the cold-range sweeps converged to a false solution with microamps on sense (-20 C on ff_hot, 20 C on sf_hot). The bench sweeps again 10 mV higher once, and stops if the second sweep is broken as well.
+* Magic extracts a device whose drain and source share a net with the whole net's area as its source area, so each twin came out with 1.5 times its junction. Each twin's two diffusions now leave their cell on two pins, which the core joins.
+* The power-up slice first measured against an operating point that had fallen back to a transient one, and the trapezoidal rule left the release's 1 nA kick ringing at the picoamp level in the meters once the steps reached milliseconds. The settled reference is now its own group, released long before, the integration is Gear above 0 C, and at -40 C, where Gear stopped on a timestep too small, neighbouring points are averaged to cancel the ringing.
 
 Trip point sweep of the cold bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -179,3 +179,78 @@ A second reading of the first circuit and of the revised plan found six more cas
      - medium
      - Part of the work that draws the divider and mends its power domains.
      - None yet.
+   * - 32
+     - The plate precharge lifts the bottom plate faster than the precharge switch takes Cs's charge back at a range change, and sense rises to vdd + 0.67 to 0.78 V.
+     - high
+     - Part of the work on range changes without a kick.
+     - None yet. The ``plate`` bench still drives sense from a source.
+   * - 33
+     - The net sense current at 125 C held only by an n+ drain against a p+ keeper and the keeper's channel, and broke at the mixed corners (-0.51% at fs, +0.41% at sf).
+     - critical
+     - The keeper is gone. Every junction on sense has a twin of its own kind and geometry on the input of a 2:1 thick-oxide mirror, which returns its current to sense. The leakage cell's configuration has the corners sf_hot and fs_hot.
+     - ``leak`` bench of signoff/tsense_leak.toml at five corners (rows leak_sweep, leak_25, cold_leak_sweep, uncancelled_n, uncancelled_p); junction_share stays printed in signoff/pending.
+   * - 34
+     - On ss the probe hands over between 25 and 29 C, so the trim point lands in either range.
+     - medium
+     - Part of the work on range changes without a kick.
+     - None yet.
+   * - 35
+     - cold_bias_end and cold_longest_phase are judged at 1.62 V, while every phase is longest at 1.98 V.
+     - medium
+     - Part of the work on range changes without a kick.
+     - None yet.
+   * - 36
+     - A planted fault was caught by the longest row (the model) where the leak bench sees it too.
+     - low
+     - The dropped-keeper fault went with the keeper. Its successor, twin_half_width (M1's twin drawn at half its width), is caught by leak_sweep in the leakage cell's configuration.
+     - Planted fault twin_half_width. plate_left_floating still runs two forced conversions.
+   * - 37
+     - The precharge patches rewritten for the thick-oxide switch had not been run.
+     - low
+     - Both are rewritten again for the 1.2/10 um switch and its twin.
+     - Listed in the README with what each run gave, or as not run.
+   * - 38
+     - CI used 192 to 214 CPU minutes against an aim of 100.
+     - medium
+     - Not cut yet. The README records each run's wall and CPU time.
+     - CI's own timing line.
+   * - 39
+     - A shorter M1 spreads L(125 C)/L(27 C) over the corners by about 5.7 C at 125 C after trim.
+     - critical
+     - M1 keeps 2.5/0.5 um fingers. No other length was scanned at five corners.
+     - None beyond the scan in the design notes (section Junction share on sense).
+   * - 40
+     - No M1 length from 0.15 to 0.25 um brings its drain share to 3% on fs.
+     - high
+     - Like-kind twins with a mirror carry the cancellation. junction_share stays open with its figure, and the uncancelled shares hold the 3% aim.
+     - Rows uncancelled_n and uncancelled_p at five corners over 10 mismatch samples (3 sigma).
+   * - 41
+     - In deep subthreshold a small mirror fails on mismatch alone, its output's drain-voltage dependence matters as much, and its node settles slowly after power-up.
+     - high
+     - 4/16 um thick-oxide units in a dummy, input, output, input, dummy row. The output's drain dependence over the swing is part of the gain that the leak bench weighs, and it is shown to fit there rather than cascoded.
+     - Rows uncancelled_n and uncancelled_p over mismatch; row mirror_gain in signoff/tsense_mirror.toml; ``powerup`` bench (row mirror_wait).
+   * - 42
+     - Sizes were reckoned at 1.98 V although the delay margin binds at 1.62 V.
+     - medium
+     - The channel of M1 and Cs did not change, so t_bias and the delay margin stand. No run at 1.62 V was added.
+     - ``delay`` bench at its corners only.
+   * - 43
+     - The plan set CI's aim at 45 minutes against the specification's 30.
+     - low
+     - The aim is the specification's 30 minutes, and the README records each run against it.
+     - CI's own timing line.
+   * - 44
+     - A thin-oxide mirror's own p+ drains shut it off when hot.
+     - critical
+     - Mirror, twins of p+ drains and reset switch are thick-oxide pfet_g5v0d10v5, with drawn junctions on every device.
+     - Rows mirror_channel_85 and mirror_channel_125 (at least 75%) at five corners.
+   * - 45
+     - After power-up the mirror's gate starts from either side, and from the ON side the error stays above 0.3% of M1 for seconds.
+     - high
+     - The core's rst_n holds the mirror's gate at vdd through a thick-oxide 0.42/4 um switch and releases it once. The benches start from the operating point long after reset. The switch's junction is not replicated (it is mirrored at one half and metered with the mirror's gain).
+     - ``powerup`` bench at -40 (cold range), 27, 85 and 125 C (row mirror_wait).
+   * - 46
+     - Each recharge kicks the mirror's gate through the output's Cgd, mirrored unequally when the gate's time constant lies between the two phases.
+     - medium
+     - The output unit is 4 um wide, about 1 fF of drain overlap against Cs's 1.42 pF.
+     - None yet. No transient of the core at 125 C has been compared with the DC currents at 1.62 and 1.98 V.

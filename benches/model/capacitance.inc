@@ -20,7 +20,8 @@ CW_WIDE wide 0 3f $ the core's estimated wide wire
 CW_PLATE plate 0 3f $ the core's estimated plate wire
 
 * Replica mirror, released, with every twin on its input
-XMIRROR mirror sense vdd_dut vdd_dut tsense_mirror
+XMIRROR mirror sense rst vdd_dut tsense_mirror
+VRST rst 0 {supply}
 CW_MIRROR mirror 0 3f $ the core's estimated mirror wire
 VCOLD cold_src 0 0
 RCOLD cold_src cold 1k
@@ -33,6 +34,18 @@ RPLATE_PRE plate_pre_src plate_pre_n 1k
 * Read the charge that each level takes at 1 kHz
 foreach celsius $cap_temperatures
   option temp = $celsius
+
+  * Hold the mirror in reset below 25 C, and loosen the current tolerance above
+  * No DC solve settles the mirror's input below 25 C, where it carries less than gmin across its
+  * junctions, and what it returns is below 0.03% of M1 at Vgs = 0 at 20 C. From 25 C it runs, and
+  * at 1e-18 A its input, with a few femtoamperes at 25 C, failed to converge at each point.
+  if $celsius lt 25
+    alter VRST dc = 0
+    option abstol=1e-18
+  else
+    alter VRST dc = $supply
+    option abstol=1e-16
+  end
   let level = $sense_high
   while level ge $sense_low
     alter VSENSE dc = $&level
