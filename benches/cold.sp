@@ -39,6 +39,11 @@ setplot const
 let supply_level = @vdd[dc]
 alter @ven[pwl] = [ 0 $&supply_level 1 $&supply_level ]
 
+* Hold the replica mirror in reset for the sweep
+* Released at -40 C, its input carries less than gmin across its junctions, and every DC point fell
+* back to a transient operating point again.
+alter VRST dc = 0
+
 * Save only the second stage for the sweep
 * The discharge's save list otherwise stays in force, and the measure finds no vector.
 delete all

@@ -13,7 +13,10 @@ tran 10u 21 0 10u
 rusage time
 
 * Step edges; a missing one keeps the marker -1
-* Three releases in auto mode when the probe finds the die warm, two otherwise
+* Three releases in auto mode when the probe finds the die warm, two otherwise. Each phase's edge
+* is the first after its release: when the range changes from cold to normal inside Recharge,
+* sense follows the plate's fall through Cs faster than the precharge switch restores it, and the
+* comparator fires once while pre_n is low.
 let t_start = -1
 let t_done = -1
 meas tran t_start when v(en) = 0.8 rise = 1
@@ -24,7 +27,9 @@ foreach step 1 2 3
   let t_release = -1
   let t_edge = -1
   meas tran t_release when v(pre_n) = 0.8 rise = $step
-  meas tran t_edge when v(cmp_out) = 0.8 rise = $step
+  if t_release > 0
+    meas tran t_edge when v(cmp_out) = 0.8 rise = 1 td = $&t_release
+  end
   echo "t_release_{$step}_s = $&t_release"
   echo "t_edge_{$step}_s = $&t_edge"
 end
