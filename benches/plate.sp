@@ -28,7 +28,10 @@ save v(pre_drive) v(plate) v(vdd_dut)
 * From the operating point the run stopped within its first few ns on ss at -40 C ("Timestep too
 * small" at the plate precharge's drive), with wide held only by off devices. The nodes settle
 * within tens of ns, long before the range changes at 0.5 us.
-tran 1n 12u uic
+* Cap the step at 5 ns
+* With the 0.42/20 um width switch the run stopped at 5.4 us on ss at -40 C ("Timestep too small"
+* at the plate precharge's drive) once the steps had grown, and with Gear integration at 0.5 us.
+tran 1n 12u 0 5n uic
 
 * Time from the drive edge to within 1 mV of the supply
 let half = v(vdd_dut)[0] / 2

@@ -305,6 +305,10 @@ The following failures were met on the way.
 * On the extracted cells single points of the cold-range sweeps converged to a false solution with microamps on sense (-20 C on ff_hot, 20 C on sf_hot). The bench sweeps again 10 mV higher once, and stops if the second sweep is broken as well.
 * Magic extracts a device whose drain and source share a net with the whole net's area as its source area, so each twin came out with 1.5 times its junction. Each twin's two diffusions now leave their cell on two pins, which the core joins.
 * The power-up slice first measured against an operating point that had fallen back to a transient one, and the trapezoidal rule left the release's 1 nA kick ringing at the picoamp level in the meters once the steps reached milliseconds. The settled reference is now its own group, released long before, the integration is Gear above 0 C, and at -40 C, where Gear stopped on a timestep too small, neighbouring points are averaged to cancel the ringing.
+* The model's channel, gate and capacitance decks sweep -40 to 125 C with the mirror in place, and below 25 C its input stalled every DC point in the same way. They hold the mirror in reset below 25 C, where it returns less than 0.03% of M1 at Vgs = 0, and run it released with abstol at 1e-16 A from 25 C. The model at tt then gave trim1_error 0.56 C and model_agreement 0.044% (`signoff sim signoff/tsense.toml model --corner tt` on commit e2cdc52, outside CI).
+* The cold bench's trip-point sweep at -40 C recomputes the whole core at each point, and with the mirror released every point fell back to a transient operating point again (over 20 minutes a corner). The bench holds the mirror in reset for the sweep, which the trip comparator does not see.
+* With the 1.2/10 um precharge switch, sense follows the plate's fall through Cs when the range changes from cold to normal inside Recharge, and the comparator fires once while pre_n is low. The controller waits for it, and its counts were right, but the sensor bench took the n-th comparator edge as the n-th phase's and counted a fault at 27 and 85 C. It now takes each phase's edge as the first after its release. The size of that dip and of the opposite kick is the subject of the range-change work, and no row holds it yet.
+* The longer width-switch devices drop more in mid-swing, and range_agreement on ss_cold at 20 C rose from +0.25 to +0.47 C against its 0.5 C (``ranges`` bench in the sign-off run of commit e92ffb2, outside CI).
 
 Trip point sweep of the cold bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -106,7 +106,7 @@ Planted faults, each a patch in tests/faults that the sign-off applies to a copy
 |---|---|---|---|
 | trim_bits_swapped | the divider's trim bits in reverse order | trim_step | 1.84 to 1.88 C at every corner |
 | sense_on_bottom_plate | the sense run from M1 painted on metal 3, onto the capacitor's bottom plate | LVS of tsense_leak | layout does not match |
-| twin_half_width | the twin of M1's drain drawn at half its width in schematic and layout, so the mirror returns a little over half of M1's drain junction (signoff/tsense_leak.toml) | leak_sweep | FIGURE_TWIN |
+| twin_half_width | the twin of M1's drain drawn at half its width in schematic and layout, so the mirror returns a little over half of M1's drain junction (signoff/tsense_leak.toml) | leak_125 | FIGURE_TWIN |
 | ctrl_exponent_not_raised | the float counter keeps its exponent at zero when the mantissa overflows | ctrl_bench | 22 failed runs |
 | ctrl_ratio_bound_dropped | the compare of t_gnd/t_bias against 4 and 128 dropped | ctrl_bench | 8 failed runs |
 | plate_left_floating | the gate of the plate precharge tied to vdd in the core, so the bottom plate floats with Cs charged in the cold range | plate_low | -0.27 to -0.29 V at 20 C at every corner |
@@ -117,7 +117,8 @@ The drawn cells in their own configurations, from the same run, each ended SIGNO
 
 | Configuration | DRC, LVS | Row | Limit |
 |---|---|---|---|
-| signoff/tsense_leak.toml (with the range cell and the precharge switch as load) | clean, match | leak_sweep, leak_25 | within ±0.3%, within ±0.1% |
+| signoff/tsense_leak.toml (with the range, precharge and mirror cells as load, five corners: tt, ss_cold, ff_hot, and sf_hot and fs_hot at 1.8 V and 125 C) | clean, match | leak_sweep, leak_25, leak_125, cold_leak_sweep, uncancelled_n, uncancelled_p (3 sigma of 10 mismatch samples at each corner), mirror_channel_85, mirror_channel_125, mirror_wait | within ±0.3%, ±0.1%, ±0.3%, ±0.3%, at most 3%, at most 3%, at least 75%, at least 75%, at most 0.1 s |
+| signoff/tsense_mirror.toml | clean, match | mirror_gain at 125 C | 0.49 to 0.52 |
 | signoff/tsense_range.toml | clean, match | plate_settle | at most 8 us |
 | signoff/tsense_precharge.toml | clean, match | precharge_settle | at most 8 us |
 | signoff/tsense_gate_mux.toml | clean, match | gate_error, gate_ground at 125 C | within ±25 uV |
