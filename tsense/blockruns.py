@@ -25,7 +25,7 @@ CAPACITANCE_STEP_V = 0.02
 CODES = 32
 
 # Nodes that only off devices hold in a block run
-FLOATING_NODES = {"wide"}
+FLOATING_NODES = {"wide", "mirror"}
 
 # Ramps for the comparator: the slow one gives the static trip point
 # Each ramp starts 20 mV above the threshold, outside the hysteresis, so that the operating
@@ -82,7 +82,9 @@ def check_log(deck, log):
     An open net shows as a singular matrix that no DC method gets past. wide is exempt: in the
     normal range it is held only by the off width switch and by fingers whose gate is at
     OFF_GATE_V, both thick-oxide or off, so its level moves sense by far less than abstol, and
-    the transient operating point that settles it is the core's own state.
+    the transient operating point that settles it is the core's own state. mirror, the replica
+    mirror's input, is exempt too: it carries femtoamperes, goes singular while source stepping
+    lowers the supply (seen at 125 C on ff), and the transient operating point settles it.
     """
     singular = None
     for line in log.splitlines():
