@@ -308,6 +308,8 @@ The following failures were met on the way.
 * The model's channel, gate and capacitance decks sweep -40 to 125 C with the mirror in place, and below 25 C its input stalled every DC point in the same way. They hold the mirror in reset below 25 C, where it returns less than 0.03% of M1 at Vgs = 0, and run it released with abstol at 1e-16 A from 25 C. The model at tt then gave trim1_error 0.56 C and model_agreement 0.044% (`signoff sim signoff/tsense.toml model --corner tt` on commit e2cdc52, outside CI).
 * The cold bench's trip-point sweep at -40 C recomputes the whole core at each point, and with the mirror released every point fell back to a transient operating point again (over 20 minutes a corner). The bench holds the mirror in reset for the sweep, which the trip comparator does not see.
 * With the 1.2/10 um precharge switch, sense follows the plate's fall through Cs when the range changes from cold to normal inside Recharge, and the comparator fires once while pre_n is low. The controller waits for it, and its counts were right, but the sensor bench took the n-th comparator edge as the n-th phase's and counted a fault at 27 and 85 C. It now takes each phase's edge as the first after its release. The size of that dip and of the opposite kick is the subject of the range-change work, and no row holds it yet.
+* In the model's channel deck at 125 C on ff, source stepping reported a singular matrix at the mirror's input before the transient operating point settled it, and the block run's open-net check stopped the model bench. The mirror's input is exempt from that check, as wide is.
+* The range cell's plate bench stopped at 5.4 us on ss_cold ("Timestep too small" at the plate precharge's drive) on the redrawn cell, and with Gear integration at 0.5 us. Its step is capped at 5 ns, and the plate settles within 0.11 us.
 * The longer width-switch devices drop more in mid-swing, and range_agreement on ss_cold at 20 C rose from +0.25 to +0.47 C against its 0.5 C (``ranges`` bench in the sign-off run of commit e92ffb2, outside CI).
 
 Trip point sweep of the cold bench

@@ -124,6 +124,22 @@ The drawn cells in their own configurations, from the same run, each ended SIGNO
 | signoff/tsense_gate_mux.toml | clean, match | gate_error, gate_ground at 125 C | within ±25 uV |
 | signoff/tsense_comparator.toml | clean, match | comparator_startup | at most 50 us |
 
+The leakage cell's configuration judges the sense node at five corners, with every device on sense metered on its own (figures from the same run):
+
+| Row | Limit | Figure | Worst corner |
+|---|---|---|---|
+| leak_sweep (net non-gate current on sense, 25 to 125 C, weighted over the discharge) | within ±0.3% of M1 at Vgs = 0 | -0.160 to +0.070% | fs_hot, at 125 C |
+| leak_25 | within ±0.1% | -0.0067 to +0.0006% | fs_hot |
+| leak_125 (short run at 125 C) | within ±0.3% | -0.160 to +0.070% | fs_hot |
+| cold_leak_sweep (cold range, -40 to 25 C, against the cold range's fingers) | within ±0.3% | -0.065 to +0.089% | fs_hot |
+| uncancelled_n (n+ junctions on sense less the mirror's return of their twins, 125 C, 3 sigma of 10 samples) | at most 3% | 1.21% | fs_hot |
+| uncancelled_p (the same for p+ junctions) | at most 3% | 0.24% | fs_hot |
+| mirror_channel_85, mirror_channel_125 (share of the mirror input's node current in its channel) | at least 75% | 95.7 to 97.9%, 92.4 to 94.6% | ss_cold |
+| mirror_wait (after reset, until the sense current is within 0.3% of M1 of its settled value, -40, 27, 85 and 125 C) | at most 0.1 s | 41 to 69 ms, at 85 C | ss_cold |
+| mirror_gain (signoff/tsense_mirror.toml, 125 C) | 0.49 to 0.52 | 0.497 to 0.509 | ss_cold |
+
+M1's drain alone carries 2.2% (sf_hot) to 10.3% (fs_hot) of M1's channel current at 125 C in the same runs, which its twin returns. The width switch's channel is at most 0.03% and the precharge switch's at most 0.04% (fs_hot). The uncancelled rows count the width switch's two diffusions, which share one meter on sense, against both kinds.
+
 signoff notes that the operating points of several core benches converged only through ngspice's transient fallback, because nodes joined only by off devices carry currents far below gmin while the comparator is disabled. The design notes (section Comparator) describe the state that the fallback reaches, and every bench starts its conversion from it.
 
 CI run 6 took 42 minutes 0 seconds on 8 cores and 192 CPU minutes (11,393 s user and 127 s system time of `.ci/run` and everything it started, from `/usr/bin/time -v`). The wall time meets the aim of 45 minutes, and the CPU time misses the aim of 100 minutes by about a factor of two, so a 2-core machine would need about 96 minutes, inside CI's limit of 120. The spec rows of the sensor's configuration took 1385 s and its planted faults 1077 s. The -40 C sensor run in the normal range is gone, because the sensor now converts at -40 C in the cold range, and the cold bench now takes about two to four minutes a corner.
