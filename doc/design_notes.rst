@@ -298,10 +298,10 @@ The leak bench meters each cell on sense and on its twins on its own, with every
 
 The following failures were met on the way.
 
-* The 1.2/1 um precharge switch passes 1.9 pA of channel current at Vgs = 0 at 125 C on fs, which no twin sees. At 1.2/10 um it passes 0.09 pA (0.04% of M1) and still settles sense within 6.9 us on ss at -40 C (schematic runs of the precharge bench and kit scans outside CI).
-* The width switch's thick-oxide 0.42/4 um NMOS passes 3.8 pA of channel current at Vgs = 0 at 125 C on sf (0.58% of M1), and its 0.42/0.5 um PMOS about 4.9 pA near the top of the swing on fs, which put the net at 125 C on fs_hot at +0.57%. The NMOS is now 0.42/20 um and the PMOS 0.42/1 um, with their twins, and the width switch's channel share at 125 C fell to 0.03% on fs_hot (schematic leak runs).
+* The 1.2/1 um precharge switch passes 1.9 pA of channel current at Vgs = 0 at 125 C on fs, which no twin sees. At 1.2/10 um it passes 0.09 pA (0.04% of M1) and still settles sense within 6.9 us on ss at -40 C (`signoff sim signoff/tsense_precharge.toml precharge --schematic` and kit scans, outside CI, on the working tree before commit 6ca2ee7).
+* The width switch's thick-oxide 0.42/4 um NMOS passes 3.8 pA of channel current at Vgs = 0 at 125 C on sf (0.58% of M1), and its 0.42/0.5 um PMOS about 4.9 pA near the top of the swing on fs, which put the net at 125 C on fs_hot at +0.57%. The NMOS is now 0.42/20 um and the PMOS 0.42/1 um, with their twins, and the width switch's channel share at 125 C fell to 0.03% on fs_hot (`signoff sim signoff/tsense_leak.toml leak --schematic`, outside CI, on the working tree before commit 1ed7a31; 0.028% on the extracted cells in CI run 7).
 * At abstol = 1e-18 A every point of the normal-range sweeps at 25 C failed to converge on the mirror's input, which then carries a few femtoamperes near vdd, and fell back to a transient operating point. The bench sets abstol to 1e-16 A for the normal range and 1e-17 A for the cold range, below 1e-4 of either range's channel current.
-* Below 25 C the mirror's input carries less than gmin across its junctions, and no DC solve settled it at any tolerance. The cold-range part of the bench holds every mirror in reset. At 25 C, where both solve, the cold groups also run with their mirrors released, and the two differ by 0.001 to 0.008% of the cold range's channel current (schematic runs at five corners).
+* Below 25 C the mirror's input carries less than gmin across its junctions, and no DC solve settled it at any tolerance. The cold-range part of the bench holds every mirror in reset. At 25 C, where both solve, the cold groups also run with their mirrors released, and the two differ by 0.001 to 0.008% of the cold range's channel current (extracted cells, five corners, CI run 7).
 * On the extracted cells single points of the cold-range sweeps converged to a false solution with microamps on sense (-20 C on ff_hot, 20 C on sf_hot). The bench sweeps again 10 mV higher once, and stops if the second sweep is broken as well.
 * Magic extracts a device whose drain and source share a net with the whole net's area as its source area, so each twin came out with 1.5 times its junction. Each twin's two diffusions now leave their cell on two pins, which the core joins.
 * The power-up slice first measured against an operating point that had fallen back to a transient one, and the trapezoidal rule left the release's 1 nA kick ringing at the picoamp level in the meters once the steps reached milliseconds. The settled reference is now its own group, released long before, the integration is Gear above 0 C, and at -40 C, where Gear stopped on a timestep too small, neighbouring points are averaged to cancel the ringing.

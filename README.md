@@ -144,7 +144,7 @@ signoff notes that the operating points of several core benches converged only t
 
 CI run 7 took 28 minutes 40 seconds on 8 cores and 159 CPU minutes (9,446 s user and 93 s system time of `.ci/run` and everything it started, from `/usr/bin/time -v`). The wall time meets the specification's aim of 30 minutes. The CPU time misses its 100 minutes by a factor of 1.6, so a 2-core machine would need about 80 minutes, inside CI's limit of 120. The spec rows of the sensor's configuration took 1322 s and its planted faults 166 s, and the drawn cells' configurations with `make convert` took about 5 minutes. Three earlier CI attempts on this work were stopped or failed and are not records: one on the plate bench at ss_cold before its step was capped, one whose folder a leftover process of the first attempt wrote into, and one (commit 7bdea53, 29 min 34 s, 159 CPU minutes) that failed only because the floating-plate patch no longer applied to the core's new pins.
 
-Records made outside CI, on the drawn cells of commit a296fdf (before the cold range): `make crossings` (table in doc/design_notes.rst) and `make mismatch` (100 fixed-seed samples at tt and 27 C, sigma 0.49 C). Neither has been run again on the cold-range cells nor on the replica mirror's cells, and the check of the mirror in transient at 125 C and at both supply ends (design review, the row on recharge kicks) has not been run.
+Records made outside CI, on the drawn cells of commit a296fdf (before the cold range): `make crossings` (table in doc/design_notes.rst) and `make mismatch` (100 fixed-seed samples at tt and 27 C, sigma 0.49 C). Neither has been run again on the cold-range cells nor on the replica mirror's cells, and the check of the mirror in transient at 125 C and at both supply ends (design review, the row on recharge kicks) has not been run. No bench prints sense and the bottom plate across a range change yet: at the change from cold to normal inside Recharge, sense now falls below vthr once (the sensor bench sees the comparator fire), and how far it falls was not measured.
 
 ## Use
 
