@@ -16,6 +16,9 @@ SYNC_LATENCY = 2
 # which the cold bench measures in the same run
 TRIP_MARGIN_V = 0.002
 
+# Supplies of the cold_supply bench, in units of 10 mV
+SUPPLY_LABELS = ("162", "180", "198")
+
 # Release of pre_n in core_rig.inc
 RIG_RELEASE_S = 80e-6
 
@@ -86,6 +89,11 @@ def cold(figures, folder, temp_c, vdd):
     }
 
 
+def cold_supply(figures, folder, temp_c, vdd):
+    ends = {supply: measure.need(figures, f"bias_end_s_{supply}") for supply in SUPPLY_LABELS}
+    return {"bias_end_worst_s": max(ends.values())}
+
+
 def sensor(figures, folder, temp_c, vdd):
     named = measure.name_phases(figures)
     results = measure.sensor_figures(named, temp_c, CLOCK_HZ, SYNC_LATENCY)
@@ -96,7 +104,7 @@ def sensor(figures, folder, temp_c, vdd):
 
 
 MODES = {"sensor": sensor, "spread": spread, "supply": supply, "monotonic": monotonic, "cold": cold,
-         "monotonic_cold": monotonic_cold, "ranges": ranges}
+         "monotonic_cold": monotonic_cold, "ranges": ranges, "cold_supply": cold_supply}
 
 
 def main(argv):

@@ -99,3 +99,18 @@ def test_ranges_difference_sign(tmp_path, monkeypatch, capsys):
     assert run(tmp_path, monkeypatch, "ranges", swapped, temp="20") == 0
     assert float(capsys.readouterr().out.split("difference_c = ")[1].split()[0]) == pytest.approx(-difference)
     assert run(tmp_path, monkeypatch, "ranges", "t_bias_normal_s = 0.05\nt_gnd_normal_s = 0.8\n", temp="20") == 1
+
+
+def test_cold_supply_takes_the_longest_phase(tmp_path, monkeypatch, capsys):
+    rising = "bias_end_s_162 = 6.5\nbias_end_s_180 = 7.25\nbias_end_s_198 = 8.0\n"
+    assert run(tmp_path, monkeypatch, "cold_supply", rising, temp="-40") == 0
+    assert "bias_end_worst_s = 8" in capsys.readouterr().out
+    falling = "bias_end_s_162 = 8.0\nbias_end_s_180 = 7.25\nbias_end_s_198 = 6.5\n"
+    assert run(tmp_path, monkeypatch, "cold_supply", falling, temp="-40") == 0
+    assert "bias_end_worst_s = 8" in capsys.readouterr().out
+
+
+def test_cold_supply_needs_every_supply(tmp_path, monkeypatch):
+    assert run(tmp_path, monkeypatch, "cold_supply", "bias_end_s_162 = 6.5\nbias_end_s_198 = 8.0\n") == 1
+    assert run(tmp_path, monkeypatch, "cold_supply", "bias_end_s_162 = 6.5\nbias_end_s_180 = x\n"
+                                                     "bias_end_s_198 = 8.0\n") == 1
