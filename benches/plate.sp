@@ -8,7 +8,7 @@ VCOLD_N cold_n_src 0 PWL(0 {vdd} 0.5u {vdd} 0.501u 0)
 RCOLD_N cold_n_src cold_n 5k
 
 * Next stage: Cs from sense, held by the precharge switch, to the plate, and the cold fingers on wide
-XLOAD_CS sense plate sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5 MF=1 $ the 1.42 pF sense capacitor Cs
+XLOAD_CS sense plate sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ the 0.82 pF sense capacitor Cs
 VSENSE sense_src 0 {vdd}
 RSENSE sense_src sense 5k
 XLOAD_WIDE wide 0 0 0 sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ one cold finger, channel off

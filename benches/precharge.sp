@@ -4,7 +4,7 @@ Precharge switch: sense settling from ground to the supply
 XPRE sense pre_n vdd_dut vdd_dut vdd_dut tsense_precharge
 
 * Next stage on sense: the sense capacitor and both fingers of M1, channel off
-XLOAD_CS sense 0 sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5 MF=1 $ the 1.42 pF sense capacitor Cs, plate held at vss
+XLOAD_CS sense 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ the 0.82 pF sense capacitor Cs, plate held at vss
 XLOAD_MA sense 0 0 0 sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ M1 finger, half the shared drain
 XLOAD_MB sense 0 0 0 sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ second M1 finger
 

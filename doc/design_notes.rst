@@ -281,7 +281,7 @@ Each junction on sense should carry at most 3% of M1's channel current at Vgs = 
    * - 2 (drawn now)
      - 2.5/0.5 um
      - 8.5 / 4.8 / 2.7%
-     - Cs 1.42 pF (26.5 x 26.5 um), leakage cell 889 um2 against 683
+     - Cs 1.42 pF (26.5 x 26.5 um) at the time, leakage cell 889 um2 against 683
    * - 3
      - 7/0.15 um
      - 3.1 / 0.9 / 0.2%
@@ -343,3 +343,10 @@ In the cold range the worst point was then -0.42% at -40 C on ff_hot (-0.17% at 
 With the keeper widened, the range cell's ``plate`` bench stopped on ss_cold within its first 3 ns with "Timestep too small" at the plate precharge's drive, long before its edge. The deck at the earlier commit stopped the same way with RSENSE at 5.1 kOhm, or with a 1.1 ns step, so the start from the operating point was fragile, with wide held only by off devices. Gear integration, a maximum step of 2 ns and an rshunt of 1e15 Ohm did not help. The deck now starts every node from zero (``uic``), and the nodes settle within tens of ns, long before the range changes at 0.5 us.
 
 With these cells the leak rows read, over tt, ss_cold and ff_hot: sense_leak_25 +0.020 to +0.025%, sense_leak_sweep +0.080 to +0.109%, cold_leak_sweep -0.064 to +0.066%, and junction_share 2.6 to 8.7% as before (`signoff sim signoff/tsense.toml leak --corner tt,ss_cold,ff_hot` on commit a1c9e6f). With the keeper dropped from schematic and layout, the model's error after the one-point trim is +15.2 C on ss_cold (planted fault keeper_dropped, `signoff sim` of the model bench on a patched copy).
+
+Normal-range bias phase at -40 C
+--------------------------------
+
+The controller sets fault beside under_range when a bias phase passes 10 s, so that a comparator that never fires can't read as a cold die. In the normal range the bias phase lasts about Cs (vdd - vthr) / I_M1(VBIAS), and with Cs at 1.42 pF it took 7.99 s at -40 C on ss_cold, at that corner's 1.62 V and without mismatch (``cold`` bench). The swing grows by 30% from 1.62 to 1.98 V, and the threshold mismatch of M1 moves the absolute time by about 17% either way, which the trim does not remove because it corrects the ratio. Over 10 fixed-seed samples on ss at -40 C with trim code 14, the phase ran 8.54 s to past 10.2 s at 1.98 V, and two samples passed 10 s (``signoff sim signoff/tsense.toml cold_supply --corner ss_cold`` on commit d53af37). A healthy slow die forced into the normal range therefore ended with fault. The ``cold`` bench had judged ss only at its own supply.
+
+Cs is now 20 x 20 um (0.82 pF), and the same run on the working tree gave 3.82 to 5.45 s at 1.62 V, 4.26 to 6.07 s at 1.8 V and 4.68 to 6.66 s at 1.98 V. Sample numbers do not pair up across the two runs (sample 1 ran past 10.2 s before and took 4.89 s after), so only the spreads compare. In the cold range Cs carries no charge, so the cold-range times moved by a few percent only, through the smaller bottom plate. The bias phase at 125 C on ff_hot is now 0.24 ms, and the delay margin there fell from 849 (CI run 7) to 580 (``delay`` bench), L at 27 C at tt moved from 2.7810 to 2.7812 (``sensor`` bench, function_typical +0.003 C), and range_agreement is +0.12 to +0.45 C, against +0.12 to +0.47 C before (``ranges`` bench at tt, ss_cold and ff_hot), each a ``signoff sim`` run on the working tree before the commit that made the change.

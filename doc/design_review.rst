@@ -77,8 +77,8 @@ A second reading of the first circuit and of the revised plan found six more cas
    * - 11
      - A comparator that never fires (a dead bias, an open threshold tap) at 85 C let the bias phase pass 10 s, and the controller returned under-range without fault, the same word as a good die at -40 C. Firmware would then not derate a hot spot.
      - high
-     - A bias phase that passes 10 s sets ``fault`` beside ``under_range``. In the operating range only the ground phase can pass 10 s, because the bias phase ends within 8 s at -40 C on every corner.
-     - ``ctrl_bench`` case ``dead_comparator`` at 32 MHz and 100 kHz; ``cold`` bench prints ``bias_end_s`` at -40 C (row cold_bias_end, at most 8 s).
+     - A bias phase that passes 10 s sets ``fault`` beside ``under_range``. In the operating range only the ground phase can pass 10 s, because the bias phase ends within 7 s at -40 C on every corner, at any supply and over mismatch.
+     - ``ctrl_bench`` case ``dead_comparator`` at 32 MHz and 100 kHz; ``cold`` bench prints ``bias_end_s`` at -40 C (row cold_bias_end, at most 8 s); row cold_bias_supply.
    * - 12
      - The sense-leak rows sat at 25 and 125 C, where the junction match crosses zero, while the worst point lies near 95 to 105 C. A small change of either junction in the layout could pass both rows and still miss 0.3% inside the range.
      - medium
@@ -195,10 +195,10 @@ A second reading of the first circuit and of the revised plan found six more cas
      - Part of the work on range changes without a kick.
      - None yet.
    * - 35
-     - cold_bias_end and cold_longest_phase are judged at 1.62 V, while every phase is longest at 1.98 V.
+     - cold_bias_end and cold_longest_phase are judged at 1.62 V, while every phase is longest at 1.98 V. On ss with mismatch the normal-range bias phase passed 10 s at 1.98 V, so a healthy cold die read as a dead comparator.
      - medium
-     - Part of the work on range changes without a kick.
-     - None yet.
+     - Cs went from 1.42 to 0.82 pF. cold_longest_phase is part of the work on range changes without a kick.
+     - Row cold_bias_supply (ss, -40 C, 1.62, 1.8 and 1.98 V, 10 samples). None yet for cold_longest_phase.
    * - 36
      - A planted fault was caught by the longest row (the model) where the leak bench sees it too.
      - low
@@ -252,5 +252,5 @@ A second reading of the first circuit and of the revised plan found six more cas
    * - 46
      - Each recharge kicks the mirror's gate through the output's Cgd, mirrored unequally when the gate's time constant lies between the two phases.
      - medium
-     - The output unit is 4 um wide, about 1 fF of drain overlap against Cs's 1.42 pF.
+     - The output unit is 4 um wide, about 1 fF of drain overlap against Cs's 0.82 pF.
      - None yet. No transient of the core at 125 C has been compared with the DC currents at 1.62 and 1.98 V.

@@ -5,7 +5,7 @@
 * L = 0.5 um: 1.4 times the channel current of L = 1 um at Vgs = 0 and 125 C for the same drain,
 * so each junction on sense carries 1.4 times less of it; shorter lengths fall in unlike model bins
 * shared drain: halves the n+ junction on sense (0.725 um2), the leakage that does not follow Vgs
-XM1A sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ 2.5/0.5 um finger: with Cs, sets t_gnd near 55 ms on ss at 85 C and t_bias near 0.37 ms on ff at 125 C
+XM1A sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ 2.5/0.5 um finger: with Cs, sets t_gnd near 30 ms on ss at 85 C and t_bias near 0.24 ms on ff at 125 C
 XM1B sense gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58 $ second finger on the shared drain, halving the n+ junction on sense
 
 * Twin of M1's drain
@@ -46,8 +46,9 @@ XM2_22 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.
 XM2_23 wide gate vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.3625 as=0.725 pd=2.79 ps=5.58
 
 * Sense capacitor
-* 26.5 x 26.5 um, 1.42 pF: grown with M1's current to keep the discharge times; MIM for its low leakage
+* 20 x 20 um, 0.82 pF: the normal range's bias phase at -40 C then ends within 7 s on ss at 1.98 V
+* over mismatch, inside the controller's 10 s. MIM for its low leakage.
 * The bottom plate is switched: held at vss in the normal range, and riding with sense in the cold range.
-XCS sense plate sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5 MF=1 $ 1.42 pF, sets the discharge times with M1
+XCS sense plate sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ 0.82 pF, sets the discharge times with M1
 
 .ends

@@ -6,8 +6,8 @@ snap internal
 set finger_w 2.5
 set finger_l 0.5
 set cold_fingers 24
-set cap_w 26.5
-set cap_l 26.5
+set cap_w 20
+set cap_l 20
 set twin_w 1.43
 
 # Convert um to internal units (5 nm)

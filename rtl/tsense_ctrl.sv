@@ -184,8 +184,9 @@ module tsense_ctrl #(
             state_next = RECHARGE;
           end
         end else if (timed_out) begin
-          // The bias phase ends within 8 s even at -40 C, so one that runs out
-          // means a dead comparator or bias, which must not read as a cold die.
+          // A healthy die ends the bias phase within 7 s at -40 C, at any supply
+          // and over mismatch, so one that runs out means a dead comparator or
+          // bias, which must not read as a cold die.
           state_next = DONE;
           under_range_next = 1'b1;
           fault_next = 1'b1;
