@@ -1,7 +1,7 @@
 rhizo-therm datasheet
 =====================
 
-rhizo-therm is a leakage-ratio temperature sensor macro for SKY130. It is small enough to be placed beside each hot spot of a controller die, and it reads from 25 to 125 C after one trim at 27 C. Below 25 C it flags under-range instead of giving a reading. The macro has two parts: the analog core ``tsense_core`` and the SystemVerilog controller ``tsense_ctrl`` that sequences it and times its two phases.
+rhizo-therm is a leakage-ratio temperature sensor macro for SKY130. It is small enough to be placed beside each hot spot of a controller die, and it reads from 25 to 125 C after one trim at 27 C. In the auto range, which the product runs, the controller switches the sensor to a cold range below about 15 C on a typical die, and up to about 35 C on a slow die, which extends readings to -40 C. Forced into the normal range, the sensor flags under-range below 25 C instead of giving a reading. The macro has two parts: the analog core ``tsense_core`` and the SystemVerilog controller ``tsense_ctrl`` that sequences it and times its two phases.
 
 How it works
 ------------
@@ -35,8 +35,8 @@ Block diagram
           sense --> inp [comparator, self-biased] inm <------------------+
                                   |
                                cmp_out --> tsense_ctrl (synchroniser, sequencer, two float counters)
-                                             en, pre_n, sel_bias --> core
-                                             t_bias, t_gnd, busy, done, fault, under_range --> system
+                                             en, pre_n, sel_bias, range_cold (to cold) --> core
+                                             t_bias, t_gnd, busy, done, fault, under_range, range --> system
 
 The core contains five blocks and the input buffers of its control pins.
 
@@ -131,10 +131,18 @@ Controller, ``tsense_ctrl`` (rtl/tsense_ctrl.sv):
      - input
      - 1
      - From the core's cmp_out, through a two-stage synchroniser
+   * - range_mode
+     - input
+     - 2
+     - Range of the next conversion: 00 auto, 01 normal, 10 cold, and 11 runs as auto. It is taken at start without a synchroniser, so it must be stable with start.
    * - en, pre_n, sel_bias
      - output
      - 1 each
      - To the core pins of the same names
+   * - range_cold
+     - output
+     - 1
+     - To the core's cold pin. It changes only while pre_n is low.
    * - busy
      - output
      - 1
@@ -151,6 +159,10 @@ Controller, ``tsense_ctrl`` (rtl/tsense_ctrl.sv):
      - output
      - 1
      - A phase passed 10 s, so the die is below the measurable range
+   * - range
+     - output
+     - 1
+     - High when the conversion ran in the cold range
    * - t_bias_mantissa, t_bias_exponent
      - output
      - 12, 5
@@ -173,7 +185,7 @@ Controller, ``tsense_ctrl`` (rtl/tsense_ctrl.sv):
      - 10 x CLOCK_HZ
      - Cycles after which a phase ends with under_range. Keep the default in the product.
 
-Connect en, pre_n and sel_bias of the controller to the core and cmp_out of the core to the controller. The controller has no trim output. You must drive trim0 to trim4 from your own trim register, which holds the code found in `Trim`_, and keep them stable during a conversion.
+Connect en, pre_n and sel_bias of the controller to the core pins of the same names, range_cold to the core's cold pin, and cmp_out of the core to the controller. The product runs range_mode 00, the auto range. The controller has no trim output. You must drive trim0 to trim4 from your own trim register, which holds the code found in `Trim`_, and keep them stable during a conversion.
 
 Operating conditions
 --------------------
@@ -214,7 +226,7 @@ Operating conditions
 
 After rst_n is released, the replica mirror settles from its off side as its twins pull its input down. The sense node's current is then within 0.3% of M1's current at Vgs = 0 of its settled value after at most 69 ms at 85 C and 3.4 ms at 125 C, within 1 us at 27 C and within 0.4 ms at -40 C in the cold range (``powerup`` testbench of signoff/tsense_leak.toml on the extracted cells, five corners, sign-off run of commit e92ffb2 outside CI). You should wait 0.1 s after reset before the first conversion that is to meet the accuracy at 85 C and above.
 
-The reference is not generated inside the macro. It must come from the system at 1.2 V, and it draws about 1 uA while en is high (see `Electrical characteristics`_).
+The reference is not generated inside the macro. It must come from the system at 1.2 V, and it draws about 1 uA while en is high (see `Electrical characteristics`_). The reading scales with vref. The one-point trim takes out the error of vref at 27 C, and the accuracy figures hold for a vref that keeps that value. Any later change of vref, with temperature, supply or age, adds to the error after trim.
 
 Conversion sequence
 -------------------

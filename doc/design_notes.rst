@@ -172,7 +172,7 @@ Sample 42 gave no reading. ngspice stopped on the enable edge, 2.005 us into the
 Cold range
 ----------
 
-The cold range makes both discharges of the same M1 about 145 times faster (tt, 0 to 20 C, ``ranges`` bench in CI run 6), so that L, the readout curve and the trim code stay those of the normal range. Two levers give the factor. The bottom plate of Cs is switched: a thick-oxide NMOS holds it at vss in the normal range, and in the cold range a PMOS pulls it to vdd with sense while pre_n is low, so Cs holds no charge at either release and the plate rides with sense. 24 more fingers of M1's own size sit on M1's gate and source with their drains on their own node (wide), which a transmission gate joins to sense in the cold range only. Their junctions stay off sense at 125 C.
+The cold range makes both discharges of the same M1 about 80 times faster with Cs at 0.82 pF (tt, 0 to 20 C, ``ranges`` bench in a ``signoff sim`` run on commit 4b9af97, and 145 times with 1.42 pF in CI run 6), so that L, the readout curve and the trim code stay those of the normal range. Two levers give the factor. The bottom plate of Cs is switched: a thick-oxide NMOS holds it at vss in the normal range, and in the cold range a PMOS pulls it to vdd with sense while pre_n is low, so Cs holds no charge at either release and the plate rides with sense. 24 more fingers of M1's own size sit on M1's gate and source with their drains on their own node (wide), which a transmission gate joins to sense in the cold range only. Their junctions stay off sense at 125 C.
 
 The following failures were met on the way, each in a `signoff sim` run at tt unless a corner is named.
 
@@ -260,7 +260,9 @@ The table comes from `signoff sim signoff/tsense.toml ranges --corner C --at tem
      - 0.123
      - 2.09
 
-No run was made at -20 C on any corner, nor at 0 C and below on ss. On the extracted cells of CI run 6 (commit c929615, thick-oxide width and precharge switches) the cold bias phase is 0.51 ms at 0 C on ff_hot, 0.59 ms at 10 C at tt and 0.66 ms at 20 C on ss_cold, so the hand-over lies near 0 C on ff, between 10 and 20 C at tt and just above 20 C on ss, where the normal ground phase is 1.4 s, 1.6 s and 1.8 s. A conversion forced into the cold range whose bias phase is shorter than T_probe sets fault, and so does one whose t_gnd/t_bias lies outside 4 to 128, which is what a missing reference gives.
+No run was made at -20 C on any corner, nor at 0 C and below on ss. With Cs at 0.82 pF the cold bias phase crosses T_probe at about 12 C at 1.62 V and 15.5 C at 1.98 V at tt, 26 and 30 C on ss, 31 and 35 C on fs, and about 2 C on ff at 1.98 V (``ranges`` bench in 3 C steps, ``signoff sim`` on commit 4b9af97 with a scratch configuration outside the project that adds the ss and fs processes as corners, and the ``ranges`` runs of section Normal-range bias phase at -40 C). On a slow die the one-point trim at 27 C may therefore run in either range. On ss at 1.62 V the two ranges, both forced, read 0.51 C apart at 27 C, outside the temperatures of the row range_agreement (0, 10 and 20 C).
+
+A conversion forced into the cold range whose bias phase is shorter than T_probe sets fault, and so does one whose t_gnd/t_bias lies outside 4 to 128, which is what a missing reference gives.
 
 Junction share on sense
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -190,7 +190,7 @@ A second reading of the first circuit and of the revised plan found six more cas
      - The keeper is gone. Every junction on sense has a twin of its own kind and geometry on the input of a 2:1 thick-oxide mirror, which returns its current to sense. The leakage cell's configuration has the corners sf_hot and fs_hot.
      - ``leak`` bench of signoff/tsense_leak.toml at five corners (rows leak_sweep, leak_25, cold_leak_sweep, uncancelled_n, uncancelled_p); junction_share stays printed in signoff/pending.
    * - 34
-     - On ss the probe hands over between 25 and 29 C, so the trim point lands in either range.
+     - On ss and fs the probe hands over between 26 and 35 C, so the trim point lands in either range.
      - medium
      - Part of the work on range changes without a kick.
      - None yet.
