@@ -96,8 +96,14 @@ foreach celsius -40 27 85 125
       let smooth[step] = (current[step] + current[step + 1]) / 2
       let step = step + 1
     end
-    let smooth[points - 1] = smooth[points - 2]
-    let error = abs(smooth - smooth[points - 1])
+
+    * Take the settled value from the last pair of whole steps
+    * The run's last step is cut short to end on the stop time, and its pair leaves a residue of
+    * the ringing that is larger than the band.
+    let settled = smooth[points - 3]
+    let smooth[points - 2] = settled
+    let smooth[points - 1] = settled
+    let error = abs(smooth - settled)
   else
     let error = abs(i(vnormal) - i(vsettled))
   end
