@@ -48,7 +48,7 @@ The core contains five blocks and the input buffers of its control pins.
      - Content
    * - Leakage device
      - tsense_leak
-     - M1 (two 2.5/1 um fingers on one shared drain) and the 0.98 pF cap_mim_m3_1 sense capacitor
+     - M1 (two 2.5/0.5 um fingers on one shared drain) and the 0.82 pF cap_mim_m3_1 sense capacitor
    * - Precharge switch
      - tsense_precharge
      - hvt PMOS of 1.7/1 um, whose drain junction leaks into sense the current that M1's drain junction leaks out
@@ -224,7 +224,7 @@ Operating conditions
      -
      - MHz
 
-After rst_n is released, the replica mirror settles from its off side as its twins pull its input down. The sense node's current is then within 0.3% of M1's current at Vgs = 0 of its settled value after at most 69 ms at 85 C and 3.4 ms at 125 C, within 1 us at 27 C and within 0.4 ms at -40 C in the cold range (``powerup`` testbench of signoff/tsense_leak.toml on the extracted cells, five corners, sign-off run of commit e92ffb2 outside CI). You should wait 0.1 s after reset before the first conversion that is to meet the accuracy at 85 C and above.
+After rst_n is released, the replica mirror settles from its off side as its twins pull its input down. The sense node's current is then within 0.3% of M1's current at Vgs = 0 of its settled value after at most 69 ms at 85 C and 3.4 ms at 125 C, within 1 us at 27 C and within 5.4 ms at -40 C in the cold range (``powerup`` testbench of signoff/tsense_leak.toml on the extracted cells, five corners, CI run 8). You should wait 0.1 s after reset before the first conversion that is to meet the accuracy at 85 C and above.
 
 The reference is not generated inside the macro. It must come from the system at 1.2 V, and it draws about 1 uA while en is high (see `Electrical characteristics`_). The reading scales with vref. The one-point trim takes out the error of vref at 27 C, and the accuracy figures hold for a vref that keeps that value. Any later change of vref, with temperature, supply or age, adds to the error after trim.
 
@@ -677,11 +677,11 @@ The analog supply current is the average of vdd and vref together from enable to
      - 0.70
      - uV
      - ``gatemux``
-   * - End of the bias phase
+   * - End of the bias phase, normal range (CI run 8)
      - -40 C
-     - 1.18
-     - 2.93
-     - 7.21
+     - 0.66
+     - 1.78
+     - 4.71
      - s
      - ``cold``
    * - Comparator edges before sense reaches the threshold in a 10 s discharge
@@ -784,12 +784,12 @@ Reading error after one-point trim against temperature at each corner, at 1.62, 
 .. image:: img/supply_current.png
    :alt: Analog supply current against temperature
 
-Analog supply current (vdd and vref together) with the core enabled, taken in Settle before the bias phase, against temperature at each corner's process and at each supply. It comes from the extracted cells in the ``release`` block run of the ``model`` testbench, CI run 4. While a phase runs, the current differs from this only by the discharge of the 1 pF sense node.
+Analog supply current (vdd and vref together) with the core enabled, taken in Settle before the bias phase, against temperature at each corner's process and at each supply. It comes from the extracted cells in the ``release`` block run of the ``model`` testbench, CI run 4. While a phase runs, the current differs from this only by the discharge of the 0.8 pF sense node.
 
 Under-range and faults
 ----------------------
 
-Below 25 C the leakage of M1 falls until the ground phase no longer ends within 10 s. The controller then ends the conversion with under_range set, and there is no reading. The temperature at which this starts depends on the corner:
+In the forced normal range, below 25 C the leakage of M1 falls until the ground phase no longer ends within 10 s. The controller then ends the conversion with under_range set, and there is no reading. The temperature at which this starts depends on the corner:
 
 .. list-table:: Under-range onset (model)
    :header-rows: 1
@@ -798,18 +798,18 @@ Below 25 C the leakage of M1 falls until the ground phase no longer ends within 
      - The ground phase passes 10 s below
      - Run
    * - tt
-     - -11.7 C at 1.8 V (-13.0 C at 1.62 V, -10.3 C at 1.98 V)
-     - ``model``, CI run 4
+     - -20.3 C at 1.8 V (-22.3 C at 1.62 V, -19.1 C at 1.98 V)
+     - ``model``, CI run 8
    * - ss_cold process
-     - -0.6 C at 1.8 V (-2.0 C at 1.62 V, +0.9 C at 1.98 V)
-     - ``model``, CI run 4
+     - -8.4 C at 1.8 V (-9.8 C at 1.62 V, -7.2 C at 1.98 V)
+     - ``model``, CI run 8
    * - ff_hot process
-     - -22.7 C at 1.8 V (-23.9 C at 1.62 V, -21.4 C at 1.98 V)
-     - ``model``, CI run 4
+     - -34.1 C at 1.8 V (-36.9 C at 1.62 V, -32.5 C at 1.98 V)
+     - ``model``, CI run 8
 
-Between that onset and 25 C a conversion can end normally, but the reading lies outside the fitted range of the readout curve. Treat any reading below 25 C as below 25 C. On the transistors at -40 C on ss_cold (``sensor`` testbench, CI run 4), the bias phase ended at 7.21 s and the ground phase set under_range at 10 s.
+Between that onset and 25 C a conversion can end normally, but the reading lies outside the fitted range of the readout curve. Treat any reading below 25 C as below 25 C.
 
-The bias phase ends within 7.21 s at -40 C at every corner (``cold`` testbench). A bias phase that passes 10 s therefore means a comparator that never fires, such as a dead bias or an open threshold tap, and the controller sets fault beside under_range so that such a die never reads as a cold one.
+In the normal range the bias phase ends within 4.71 s at -40 C at every corner at its own supply (``cold`` testbench), and within 6.66 s on the slow process at 1.62, 1.8 and 1.98 V over 10 mismatch samples (``cold_supply`` testbench), both on the extracted cells in CI run 8. A bias phase that passes 10 s therefore means a comparator that never fires, such as a dead bias or an open threshold tap, and the controller sets fault beside under_range so that such a die never reads as a cold one.
 
 .. list-table::
    :header-rows: 1
@@ -840,7 +840,7 @@ After a fault, check the supply, vref and en of the core before you start again.
 Drawn cells
 -----------
 
-Four cells are drawn by Magic scripts in layout/ from the kit's device generators, and ``make layout`` writes them to build/layout/CELL.gds. The divider, the input buffers and the top level of the core are not drawn, so the area of the whole macro is not known yet. The sizes below are the bounding boxes of the GDS files that CI run 4 built, read with the klayout Python module.
+Four cells are drawn by Magic scripts in layout/ from the kit's device generators, and ``make layout`` writes them to build/layout/CELL.gds. The divider, the input buffers and the top level of the core are not drawn, so the area of the whole macro is not known yet. The sizes below are the bounding boxes of the GDS files that CI run 4 built, and for tsense_leak CI run 8, read with the klayout Python module.
 
 .. list-table::
    :header-rows: 1
@@ -850,9 +850,9 @@ Four cells are drawn by Magic scripts in layout/ from the kit's device generator
      - Height
      - Area
    * - tsense_leak
-     - 23.86 um
-     - 28.61 um
-     - 683 um2
+     - 22.71 um
+     - 27.46 um
+     - 624 um2
    * - tsense_precharge
      - 2.96 um
      - 3.89 um
@@ -868,7 +868,7 @@ Four cells are drawn by Magic scripts in layout/ from the kit's device generator
    * - Four drawn cells together
      -
      -
-     - 11963 um2
+     - 11904 um2
 
 Each drawn cell has its own sign-off configuration. In CI run 4 all four had no DRC violation and matched in LVS. Antenna and density rules were not run. The pictures below are drawn by ``make pictures``.
 

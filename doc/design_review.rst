@@ -232,7 +232,7 @@ A second reading of the first circuit and of the revised plan found six more cas
    * - 42
      - Sizes were reckoned at 1.98 V although the delay margin binds at 1.62 V.
      - medium
-     - The channel of M1 and Cs did not change, so t_bias and the delay margin stand. No run at 1.62 V was added.
+     - With Cs at 0.82 pF the delay margin is 580 on ff_hot at 1.98 V, far above 100. No run at 1.62 V on the fast process was added.
      - ``delay`` bench at its corners only.
    * - 43
      - The plan set CI's aim at 45 minutes against the specification's 30.
