@@ -1,7 +1,7 @@
 rhizo-therm datasheet
 =====================
 
-rhizo-therm is a leakage-ratio temperature sensor macro for SKY130. It is small enough to be placed beside each hot spot of a controller die, and it reads from 25 to 125 C after one trim at 27 C. In the auto range, which the product runs, the controller switches the sensor to a cold range below about 15 C on a typical die, and up to about 35 C on a slow die, which extends readings to -40 C. Forced into the normal range, the sensor flags under-range below 25 C instead of giving a reading. The macro has two parts: the analog core ``tsense_core`` and the SystemVerilog controller ``tsense_ctrl`` that sequences it and times its two phases.
+rhizo-therm is a leakage-ratio temperature sensor macro for SKY130. It is small enough to be placed beside each hot spot of a controller die, and it reads from 25 to 125 C after one trim at 27 C. In the auto range, which the product runs, the controller switches the sensor to a cold range below about 15 C on a typical die, and up to about 35 C on a slow die, which extends readings to -40 C (``ranges`` testbench on the extracted cells of commit 4b9af97, outside CI). Forced into the normal range, the sensor flags under-range below 25 C instead of giving a reading. The macro has two parts: the analog core ``tsense_core`` and the SystemVerilog controller ``tsense_ctrl`` that sequences it and times its two phases.
 
 How it works
 ------------

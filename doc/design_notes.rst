@@ -172,7 +172,7 @@ Sample 42 gave no reading. ngspice stopped on the enable edge, 2.005 us into the
 Cold range
 ----------
 
-The cold range makes both discharges of the same M1 about 80 times faster with Cs at 0.82 pF (tt, 0 to 20 C, ``ranges`` bench in a ``signoff sim`` run on commit 4b9af97, and 145 times with 1.42 pF in CI run 6), so that L, the readout curve and the trim code stay those of the normal range. Two levers give the factor. The bottom plate of Cs is switched: a thick-oxide NMOS holds it at vss in the normal range, and in the cold range a PMOS pulls it to vdd with sense while pre_n is low, so Cs holds no charge at either release and the plate rides with sense. 24 more fingers of M1's own size sit on M1's gate and source with their drains on their own node (wide), which a transmission gate joins to sense in the cold range only. Their junctions stay off sense at 125 C.
+The cold range makes both discharges of the same M1 about 80 times faster with Cs at 0.82 pF (tt, 0 to 20 C, ``ranges`` bench on the extracted cells in a ``signoff sim`` run on commit 4b9af97, and 145 times with 1.42 pF in CI run 6), so that L, the readout curve and the trim code stay those of the normal range. Two levers give the factor. The bottom plate of Cs is switched: a thick-oxide NMOS holds it at vss in the normal range, and in the cold range a PMOS pulls it to vdd with sense while pre_n is low, so Cs holds no charge at either release and the plate rides with sense. 24 more fingers of M1's own size sit on M1's gate and source with their drains on their own node (wide), which a transmission gate joins to sense in the cold range only. Their junctions stay off sense at 125 C.
 
 The following failures were met on the way, each in a `signoff sim` run at tt unless a corner is named.
 
@@ -260,7 +260,7 @@ The table comes from `signoff sim signoff/tsense.toml ranges --corner C --at tem
      - 0.123
      - 2.09
 
-No run was made at -20 C on any corner, nor at 0 C and below on ss. With Cs at 0.82 pF the cold bias phase crosses T_probe at about 12 C at 1.62 V and 15.5 C at 1.98 V at tt, 26 and 30 C on ss, 31 and 35 C on fs, and about 2 C on ff at 1.98 V (``ranges`` bench in 3 C steps, ``signoff sim`` on commit 4b9af97 with a scratch configuration outside the project that adds the ss and fs processes as corners, and the ``ranges`` runs of section Normal-range bias phase at -40 C). On a slow die the one-point trim at 27 C may therefore run in either range. On ss at 1.62 V the two ranges, both forced, read 0.51 C apart at 27 C, outside the temperatures of the row range_agreement (0, 10 and 20 C).
+No run was made at -20 C on any corner, nor at 0 C and below on ss. With Cs at 0.82 pF the cold bias phase crosses T_probe at about 12 C at 1.62 V and 15.5 C at 1.98 V at tt, 26 and 30 C on ss, 31 and 35 C on fs, and about 2 C on ff at 1.98 V (``ranges`` bench on the extracted cells in 3 C steps, ``signoff sim`` on commit 4b9af97 with a scratch configuration outside the project that adds the ss and fs processes as corners, and the ``ranges`` runs of section Normal-range bias phase at -40 C). On a slow die the one-point trim at 27 C may therefore run in either range. On ss at 1.62 V the two ranges, both forced, read 0.51 C apart at 27 C, outside the temperatures of the row range_agreement (0, 10 and 20 C).
 
 A conversion forced into the cold range whose bias phase is shorter than T_probe sets fault, and so does one whose t_gnd/t_bias lies outside 4 to 128, which is what a missing reference gives.
 
@@ -349,10 +349,10 @@ With these cells the leak rows read, over tt, ss_cold and ff_hot: sense_leak_25 
 Normal-range bias phase at -40 C
 --------------------------------
 
-The controller sets fault beside under_range when a bias phase passes 10 s, so that a comparator that never fires can't read as a cold die. In the normal range the bias phase lasts about Cs (vdd - vthr) / I_M1(VBIAS), and with Cs at 1.42 pF it took 7.99 s at -40 C on ss_cold, at that corner's 1.62 V and without mismatch (``cold`` bench). The swing grows by 30% from 1.62 to 1.98 V, and the threshold mismatch of M1 moves the absolute time by about 17% either way, which the trim does not remove because it corrects the ratio. Over 10 fixed-seed samples on ss at -40 C with trim code 14, the phase ran 8.54 s to past 10.2 s at 1.98 V, and two samples passed 10 s (``signoff sim signoff/tsense.toml cold_supply --corner ss_cold`` on commit d53af37). A healthy slow die forced into the normal range therefore ended with fault. The ``cold`` bench had judged ss only at its own supply.
+The controller sets fault beside under_range when a bias phase passes 10 s, so that a comparator that never fires can't read as a cold die. In the normal range the bias phase lasts about Cs (vdd - vthr) / I_M1(VBIAS), and with Cs at 1.42 pF it took 7.99 s at -40 C on ss_cold, at that corner's 1.62 V and without mismatch (``cold`` bench). The swing grows by 30% from 1.62 to 1.98 V, and the threshold mismatch of M1 moves the absolute time by about 17% either way, which the trim does not remove because it corrects the ratio. Over 10 fixed-seed samples on ss at -40 C with trim code 14, the phase ran 8.54 s to past 10.2 s at 1.98 V, and two samples passed 10 s (``signoff sim signoff/tsense.toml cold_supply --corner ss_cold`` on the extracted cells of commit d53af37). A healthy slow die forced into the normal range therefore ended with fault. The ``cold`` bench had judged ss only at its own supply.
 
-Cs is now 20 x 20 um (0.82 pF), and the same command on the cells of commit 4b9af97 gave 3.82 to 5.45 s at 1.62 V, 4.26 to 6.07 s at 1.8 V and 4.68 to 6.66 s at 1.98 V. Sample numbers do not pair up across the two runs (sample 1 ran past 10.2 s before and took 4.89 s after), so only the spreads compare. Cs carries no charge in the cold range, so it sets the normal range's times alone, and the cold range is now about 80 times faster than the normal range, against 145 times with 1.42 pF. The bias phase at 125 C on ff_hot is now 0.24 ms, and the delay margin there fell from 849 (CI run 7) to 580 (``delay`` bench), L at 27 C at tt moved from 2.7810 to 2.7812 (``sensor`` bench, function_typical +0.003 C), and range_agreement is +0.12 to +0.45 C, against +0.12 to +0.47 C before (``ranges`` bench at tt, ss_cold and ff_hot), each a ``signoff sim`` run on the cells of commit 4b9af97.
+Cs is now 20 x 20 um (0.82 pF), and the same command on the cells of commit 4b9af97 gave 3.82 to 5.45 s at 1.62 V, 4.26 to 6.07 s at 1.8 V and 4.68 to 6.66 s at 1.98 V. Sample numbers do not pair up across the two runs (sample 1 ran past 10.2 s before and took 4.89 s after), so only the spreads compare. Cs carries no charge in the cold range, so it sets the normal range's times alone, and the cold range is now about 80 times faster than the normal range, against 145 times with 1.42 pF. The bias phase at 125 C on ff_hot is now 0.24 ms, and the delay margin there fell from 849 (CI run 7) to 580 (``delay`` bench), L at 27 C at tt moved from 2.7810 to 2.7812 (``sensor`` bench, function_typical +0.003 C), and range_agreement is +0.12 to +0.45 C, against +0.12 to +0.47 C before (``ranges`` bench at tt, ss_cold and ff_hot), each a ``signoff sim`` run on the extracted cells of commit 4b9af97.
 
-The smaller Cs cost margin on trim1_error at ff_hot, which rose from +0.96 C (CI run 7) to +2.22 C (CI run 8), inside the +-3 C of the row. At 1.8 V the one-point trim now picks code 16 and leaves +0.40 C at 27 C, where it picked code 17 and left -0.41 C, and the error then grows by +1.38 C from 27 to 125 C, against +1.00 C before (``model`` bench at ff_hot, CI run 8 and a ``signoff sim`` run on commit 290bcde outside CI). The quantisation of the trim accounts for 0.8 C of the rise. The comparator's delay accounts for 0.02 C of the other 0.38 C (delay_shift_c_125, 0.174 C before and 0.196 C now), and what sets the rest was not isolated.
+The smaller Cs cost margin on trim1_error at ff_hot, which rose from +0.96 C (CI run 7) to +2.22 C (CI run 8), inside the +-3 C of the row. At 1.8 V the one-point trim now picks code 16 and leaves +0.40 C at 27 C, where it picked code 17 and left -0.41 C, and the error then grows by +1.38 C from 27 to 125 C, against +1.00 C before (model, from block runs on the extracted cells at ff_hot, in CI run 8 and in a ``signoff sim`` run on commit 290bcde outside CI). The quantisation of the trim accounts for 0.8 C of the rise. The comparator's delay accounts for 0.02 C of the other 0.38 C (delay_shift_c_125, 0.174 C before and 0.196 C now), and what sets the rest was not isolated.
 
 With the redrawn leakage cell, the ``powerup`` bench of the leakage cell's configuration gave a wait of 1.99 s at -40 C on ss_cold and fs_hot (CI run on commit bba9afa, which failed on that row alone among the cell configurations). In that cold-range group the trapezoidal rule leaves a ringing of about 15 pA of alternating sign in the meter, which the bench cancels by averaging neighbouring points. The run's last step is cut short to end on the stop time, so its pair left a residue of about 5e-16 A, and the bench took that residue as the settled value. It now takes the settled value from the last pair of whole steps, and the wait at -40 C is 3.0 ms on ss_cold and 5.4 ms on fs_hot (``signoff sim signoff/tsense_leak.toml powerup`` at five corners on commit 467ca87, and CI run 8).

@@ -1,6 +1,6 @@
 # rhizo-therm
 
-rhizo-therm is a leakage-ratio temperature sensor macro for SKY130, small enough to sit beside every hot spot of an automotive body and gateway controller. It reads within ±3 C from 25 to 125 C after one trim at 27 C. Below about 15 C on a typical die, and up to about 35 C on a slow die, so that the trim at 27 C may run in either range, the controller switches the sensor to a cold range, which makes both discharges about 80 times faster and so extends readings to -40 C with the same readout curve and trim (design notes, section Probe limit). A missing reference, or a cold range forced where it can't serve, sets fault instead of giving a reading.
+rhizo-therm is a leakage-ratio temperature sensor macro for SKY130, small enough to sit beside every hot spot of an automotive body and gateway controller. It reads within ±3 C from 25 to 125 C after one trim at 27 C. Below about 15 C on a typical die, and up to about 35 C on a slow die, so that the trim at 27 C may run in either range, the controller switches the sensor to a cold range, which makes both discharges about 80 times faster and so extends readings to -40 C with the same readout curve and trim (extracted cells, design notes, sections Cold range and Probe limit). A missing reference, or a cold range forced where it can't serve, sets fault instead of giving a reading.
 
 A PMOS switch precharges a MIM sense capacitor to the supply. The node then discharges through a subthreshold nfet_01v8_lvt to one comparator threshold, once with the gate at VBIAS (t_bias) and once at ground (t_gnd). In subthreshold the current scales as exp(Vgs/(n kT/q)), so
 
