@@ -411,7 +411,7 @@ A testbench that sets its own temperature (for example 27 C, or 25 to 125 C) run
 * schematic divider: the trim testbench simulates the divider as a schematic, loaded by the extracted gate multiplexer, leakage device and comparator.
 * model: the Python model of the sensor's configuration, with parameters from block simulations at each corner.
 
-Every figure comes from CI run 4, the whole CI on a clean clone of commit 8ff3705, and each row names its testbench. Its transistor figures equal those of the earlier CI run 3 (commit cc71ab6), whose cells and testbenches were the same, and CI run 5 (commit 89670b2, the commit of this datasheet's first version) gave every figure again. A row without conditions is at each corner's own temperature. Transistor runs clock the controller at 100 kHz, so their counts are coarser than at 32 MHz.
+Every figure comes from CI run 4, the whole CI on a clean clone of commit 8ff3705, except the two rows of the error after one-point trim. Those come from CI run 10, the whole CI on a clean clone of commit 13a3bed, whose cells are the current ones (0.82 pF sense capacitor). Each row names its testbench and run. CI run 4's transistor figures equal those of the earlier CI run 3 (commit cc71ab6), whose cells and testbenches were the same, and CI run 5 (commit 89670b2, the commit of this datasheet's first version) gave every figure again. A row without conditions is at each corner's own temperature. Transistor runs clock the controller at 100 kHz, so their counts are coarser than at 32 MHz.
 
 .. list-table:: Accuracy
    :header-rows: 1
@@ -426,13 +426,13 @@ Every figure comes from CI run 4, the whole CI on a clean clone of commit 8ff370
      - View
      - Run
    * - Error after one-point trim, with the 3-sigma noise of one conversion
-     - 25 to 125 C, every corner, vdd 1.62 to 1.98 V
-     - -1.09
-     - +0.44
-     - +1.38
+     - 25 to 125 C, every corner, vdd 1.62 to 1.98 V; Typ is the tt error farthest from zero
+     - -1.55
+     - +0.68
+     - +2.22
      - C
      - model
-     - ``model``, CI run 4
+     - ``model``, CI run 10
    * - Error after two-point trim, with the 3-sigma noise of one conversion
      - 25 to 125 C, every corner, vdd 1.62 to 1.98 V
      - -0.53
@@ -442,13 +442,13 @@ Every figure comes from CI run 4, the whole CI on a clean clone of commit 8ff370
      - model
      - ``model``, CI run 4
    * - Error after one-point trim, noise left out
-     - 25 to 125 C, every corner, vdd 1.62 to 1.98 V
-     - -0.76
-     - -0.14
-     - +1.08
+     - 25 to 125 C, every corner, vdd 1.62 to 1.98 V; Typ is the tt error farthest from zero
+     - -1.18
+     - +0.32
+     - +1.88
      - C
      - model
-     - ``model``, CI run 4
+     - ``model``, CI run 10
    * - Resolution, one step of either count at 32 MHz
      - 25 to 125 C
      -
@@ -779,7 +779,7 @@ Reading shift of every trim code against code 15 at 27 C, from the VBIAS of each
 .. image:: img/trim1_error.png
    :alt: Reading error after one-point trim against temperature
 
-Reading error after one-point trim against temperature at each corner, at 1.62, 1.8 and 1.98 V, with the code chosen at 27 C and 1.8 V and without the noise estimate. From the model, ``model`` testbench, CI run 4.
+Reading error after one-point trim against temperature at each corner, at 1.62, 1.8 and 1.98 V, with the code chosen at 27 C and 1.8 V and without the noise estimate. From the model, ``model`` testbench, CI run 10 (commit 13a3bed), drawn from that run's folder by scripts/datasheet_plots.py with ``--plots error``.
 
 .. image:: img/supply_current.png
    :alt: Analog supply current against temperature

@@ -254,3 +254,8 @@ A second reading of the first circuit and of the revised plan found six more cas
      - medium
      - The output unit is 4 um wide, about 1 fF of drain overlap against Cs's 0.82 pF.
      - None yet. No transient of the core at 125 C has been compared with the DC currents at 1.62 and 1.98 V.
+   * - 47
+     - The datasheet's error after one-point trim came from an earlier design's run.
+     - low
+     - Both rows and the plot now come from CI run 10 on the current cells.
+     - ``model`` bench (trim1_error).

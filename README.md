@@ -143,7 +143,7 @@ M1's drain alone carries 2.2% (sf_hot) to 10.3% (fs_hot) of M1's channel current
 
 signoff notes that the operating points of several core benches converged only through ngspice's transient fallback, because nodes joined only by off devices carry currents far below gmin while the comparator is disabled. The design notes (section Comparator) describe the state that the fallback reaches, and every bench starts its conversion from it.
 
-CI run 9 took 32 minutes 53 seconds on 8 cores and 188 CPU minutes (11,162 s user and 115 s system time of `.ci/run` and everything it started, from `/usr/bin/time -v`). The wall time misses the specification's aim of 30 minutes by about 3 minutes, and the CPU time misses its 100 minutes by a factor of 1.9, so a 2-core machine would need about 94 minutes, inside CI's limit of 120. The spec rows of the sensor's configuration took 1516 s and its planted faults 215 s. CI run 8, with the same code, took 29 minutes 36 seconds and 174 CPU minutes (1380 s of spec rows and 165 s of faults), and the cold_supply bench's 10 runs took 399 s there. No run was made on a 2-core machine. One earlier CI attempt on this work failed and is not a record: on commit bba9afa it failed on mirror_wait alone (design notes, section Normal-range bias phase at -40 C), and it took 45 minutes 54 seconds and 263 CPU minutes, because its benches ran slower throughout (the monotonic bench took 742 s at tt there, against 428 s alone on the same cells), for a cause that was not found.
+CI run 9 took 32 minutes 53 seconds on 8 cores and 188 CPU minutes (11,162 s user and 115 s system time of `.ci/run` and everything it started, from `/usr/bin/time -v`). The wall time misses the specification's aim of 30 minutes by about 3 minutes, and the CPU time misses its 100 minutes by a factor of 1.9, so a 2-core machine would need about 94 minutes, inside CI's limit of 120. The spec rows of the sensor's configuration took 1516 s and its planted faults 215 s. CI run 8, with the same code, took 29 minutes 36 seconds and 174 CPU minutes (1380 s of spec rows and 165 s of faults), and the cold_supply bench's 10 runs took 399 s there. CI run 10, the whole `.ci/run` on a clean clone of commit 13a3bed beside the project with an empty HOME, took 34 minutes 6 seconds and 198 CPU minutes (11,729 s user and 132 s system), so a 2-core machine would need about 99 minutes. It passed the lock check, every cell configuration ended SIGNOFF PASS, and the sensor's configuration ended SIGNOFF OPEN with junction_share alone open (38 of 39 spec rows), after 1538 s of spec rows and 191 s of faults. Its trim1_error at tt, ss_cold and ff_hot, +0.68, -1.55 and +2.22 C, equals CI run 9's range; the datasheet's one-point trim rows and plot come from it. No run was made on a 2-core machine. One earlier CI attempt on this work failed and is not a record: on commit bba9afa it failed on mirror_wait alone (design notes, section Normal-range bias phase at -40 C), and it took 45 minutes 54 seconds and 263 CPU minutes, because its benches ran slower throughout (the monotonic bench took 742 s at tt there, against 428 s alone on the same cells), for a cause that was not found.
 
 Records made outside CI, on the drawn cells of commit a296fdf (before the cold range): `make crossings` (table in doc/design_notes.rst) and `make mismatch` (100 fixed-seed samples at tt and 27 C, sigma 0.49 C). Neither has been run again on the cold-range cells nor on the replica mirror's cells, and the check of the mirror in transient at 125 C and at both supply ends (design review, the row on recharge kicks) has not been run. No bench prints sense and the bottom plate across a range change yet: at the change from cold to normal inside Recharge, sense now falls below vthr once (the sensor bench sees the comparator fire), and how far it falls was not measured.
 
